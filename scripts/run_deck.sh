@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# run one deck outside signoff: scripts/run_deck.sh DECK CORNER RUNDIR
+# the deck instantiates cells by name, as under signoff; every design/*.spice is included
+set -euo pipefail
+deck=$1
+corner=${2:-tt}
+rundir=${3:-runs/$(basename "$deck" .sp)/$corner}
+root=$(cd "$(dirname "$0")/.." && pwd)
+
+mkdir -p "$rundir"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$rundir/.spiceinit"
+cat "$root"/design/*.spice > "$rundir/cells.spice"
+{
+  head -n 1 "$deck"
+  python3 "$root/scripts/corner_header.py" "$corner"
+  echo ".include cells.spice"
+  tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
+} > "$rundir/run.sp"
+
+cd "$rundir"
+PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' run.log || true
