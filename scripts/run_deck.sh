@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # run one deck outside signoff: scripts/run_deck.sh DECK CORNER RUNDIR
-# the deck instantiates cells by name, as under signoff; every design/*.spice is included
+# the deck instantiates cells by name, as under signoff; every leaf block in design/ is
+# included, and the top level is left to the deck's own .include as under signoff
 set -euo pipefail
 deck=$1
 corner=${2:-tt}
@@ -9,7 +10,9 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 
 mkdir -p "$rundir"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$rundir/.spiceinit"
-cat "$root"/design/*.spice > "$rundir/cells.spice"
+for cell in "$root"/design/*.spice; do
+  [ "$(basename "$cell")" = weaveedge.spice ] || cat "$cell"
+done > "$rundir/cells.spice"
 {
   head -n 1 "$deck"
   python3 "$root/scripts/corner_header.py" "$corner"

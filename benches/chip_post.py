@@ -1,0 +1,112 @@
+"""Figures of the chip bench from chip.txt in the run folder."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import edges, lock, power, pulse  # noqa: E402
+from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
+
+PERIOD = 960e-12
+REF_START = 0.5e-9
+RELEASE = 1.0e-9
+CONTROLLER_MW = 0.4
+
+# (fire cycle, first lobe negative, high range), in the order the bench fires them
+PULSES = [(161, False, True), (171, True, True), (181, False, False), (191, True, False)]
+
+
+def cycle_start(cycle):
+    return REF_START + cycle * PERIOD
+
+
+def pulse_window(wave, cycle):
+    # the line lags ref by the receiver and up to one tap, so take the whole fire cycle and a little after
+    return wave.window(cycle_start(cycle) - 0.1e-9, cycle_start(cycle + 1) + 0.3e-9)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    wave = read_wrdata(run / "chip.txt")
+    differential = wave["v(outp)"] - wave["v(outn)"]
+
+    # lock
+    try:
+        ck0 = edges.crossings(wave.time, wave["v(xdut.p0)"], vdd / 2)
+        ck16 = edges.crossings(wave.time, wave["v(xdut.p16)"], vdd / 2)
+        result = lock.analyse(ck0, ck16, wave.time, wave["v(lock)"], RELEASE, PERIOD, vdd / 2,
+                              stop=cycle_start(PULSES[0][0]))
+        show("lock_cycles", result.lock_cycles)
+        show("delay_periods", result.delay_periods)
+        show("lock_overshoot_ps", result.overshoot_ps)
+        if result.false_lock:
+            print("note: lock was high while ck16 was more than 1.5 taps from ck0")
+    except MeasurementError as error:
+        print(f"note: no lock figures: {error}")
+
+    # pulses
+    counts, vpp, areas, centres, widths = [], {}, [], [], []
+    for cycle, first_negative, high in PULSES:
+        window = pulse_window(wave, cycle)
+        value = window["v(outp)"] - window["v(outn)"]
+        label = f"{'hi' if high else 'lo'}_{'neg' if first_negative else 'pos'}"
+        try:
+            count = pulse.lobe_count(window.time, value, first_negative)
+        except MeasurementError as error:
+            print(f"note: pulse {label}: {error}")
+            count = 0
+        counts.append(count)
+        show(f"lobes_{label}", count)
+        try:
+            vpp[(high, first_negative)] = pulse.peak_to_peak(window.time, value)
+            areas.append(pulse.net_area_pct(window.time, value))
+            low, top, centre, width = pulse.band_10db(window.time, value)
+            centres.append(centre)
+            widths.append(width)
+            show(f"vpp_{label}_v", vpp[(high, first_negative)])
+            show(f"fc_{label}_ghz", centre / 1e9)
+        except MeasurementError as error:
+            print(f"note: pulse {label}: {error}")
+    
+    show("lobes", min(counts))
+    if len(centres) == len(PULSES):
+        show("bw_ghz", min(widths) / 1e9)
+        show("fc_min_ghz", min(centres) / 1e9)
+        show("fc_max_ghz", max(centres) / 1e9)
+        show("net_area_pct", max(areas))
+    if all((True, n) in vpp for n in (False, True)):
+        show("vpp_high_v", min(vpp[(True, n)] for n in (False, True)))
+        if all((False, n) in vpp for n in (False, True)):
+            ratios = [vpp[(False, n)] / vpp[(True, n)] for n in (False, True)]
+            show("range_ratio_min", min(ratios))
+            show("range_ratio_max", max(ratios))
+
+    # power over ten cycles around each high-range pulse, plus the controller's budget
+    try:
+        supply = -wave["i(vsupply)"]
+        blocks = [power.mean_power(wave.time, supply, vdd, cycle_start(cycle - 3), 10, PERIOD)
+                  for cycle, _, high in PULSES if high]
+        transistors_mw = 1e3 * float(np.mean(blocks))
+        show("power_blocks_mw", transistors_mw)
+        print(f"note: power_mw adds the controller's budget of {CONTROLLER_MW} mW, an estimate until the flow reports it")
+        show("power_mw", transistors_mw + CONTROLLER_MW)
+    except MeasurementError as error:
+        print(f"note: no power figure: {error}")
+
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"chip_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,152 @@
+"""Lobes, spectrum, amplitude and net area of one output pulse."""
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waveform import MeasurementError, resample
+
+STEP = 0.5e-12
+LOBE_FLOOR = 0.2
+
+
+@dataclass
+class Lobe:
+    start: float
+    stop: float
+    peak: float
+    area: float
+
+    @property
+    def width(self):
+        return self.stop - self.start
+
+    @property
+    def sign(self):
+        return 1 if self.peak > 0 else -1
+
+
+def _check(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 16 or time.shape != value.shape:
+        raise MeasurementError("pulse window holds too few samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("pulse window holds a non-finite sample")
+    return time, value
+
+
+def segments(time, value):
+    """Pieces between zero crossings, each with its signed peak and area."""
+    time, value = _check(time, value)
+    grid, wave = resample(time, value, STEP)
+    sign = np.sign(wave)
+    sign[sign == 0] = 1
+    cuts = np.nonzero(np.diff(sign))[0] + 1
+    bounds = np.concatenate(([0], cuts, [wave.size]))
+    pieces = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        chunk = wave[first:last]
+        peak = chunk[np.argmax(np.abs(chunk))]
+        # width spans the samples above 5 % of the piece's own peak, so quiet tails do not count
+        loud = np.nonzero(np.abs(chunk) >= 0.05 * abs(peak))[0]
+        start = grid[first + loud[0]]
+        stop = grid[first + loud[-1]] + STEP
+        pieces.append(Lobe(start, stop, peak, chunk.sum() * STEP))
+    return pieces
+
+
+def lobes(time, value):
+    """Alternating lobes above LOBE_FLOOR of the largest.
+
+    Smaller pieces are dropped, and neighbours of one sign left behind by a
+    dropped piece are merged into one lobe.
+    """
+    pieces = segments(time, value)
+    largest = max(abs(p.peak) for p in pieces)
+    if largest == 0:
+        return []
+    kept = [p for p in pieces if abs(p.peak) >= LOBE_FLOOR * largest]
+    merged = []
+    for piece in kept:
+        if merged and merged[-1].sign == piece.sign:
+            last = merged[-1]
+            peak = last.peak if abs(last.peak) >= abs(piece.peak) else piece.peak
+            merged[-1] = Lobe(last.start, piece.stop, peak, last.area + piece.area)
+        else:
+            merged.append(piece)
+    return merged
+
+
+def lobe_count(time, value, first_negative):
+    """Number of lobes, or 0 when the first lobe has the wrong sign."""
+    found = lobes(time, value)
+    if not found:
+        return 0
+    wanted = -1 if first_negative else 1
+    return len(found) if found[0].sign == wanted else 0
+
+
+def inner_lobes(found):
+    """The 120 ps lobes: every lobe but the first and the last."""
+    if len(found) < 4:
+        raise MeasurementError(f"only {len(found)} lobes, no inner lobes to measure")
+    return found[1:-1]
+
+
+def peak_to_peak(time, value):
+    """Smallest positive minus smallest negative inner-lobe peak, so every inner lobe reaches it."""
+    inner = inner_lobes(lobes(time, value))
+    positive = [l.peak for l in inner if l.peak > 0]
+    negative = [l.peak for l in inner if l.peak < 0]
+    if not positive or not negative:
+        raise MeasurementError("inner lobes lack one polarity")
+    return min(positive) - max(negative)
+
+
+def net_area_pct(time, value):
+    """Net area of the pulse as a share of the mean inner-lobe area."""
+    time, value = _check(time, value)
+    inner = inner_lobes(lobes(time, value))
+    grid, wave = resample(time, value, STEP)
+    mean_lobe = np.mean([abs(l.area) for l in inner])
+    return 100.0 * abs(wave.sum() * STEP) / mean_lobe
+
+
+def spectrum(time, value, points=1 << 16):
+    """Energy spectral density of the window, zero padded."""
+    time, value = _check(time, value)
+    grid, wave = resample(time, value, STEP)
+    if wave.size > points:
+        raise MeasurementError("pulse window longer than the transform")
+    density = np.abs(np.fft.rfft(wave, n=points)) ** 2
+    frequency = np.fft.rfftfreq(points, STEP)
+    return frequency, density
+
+
+def _edge_frequency(frequency, level_db, start, step):
+    index = start
+    while 0 < index < frequency.size - 1:
+        nxt = index + step
+        if level_db[nxt] <= -10.0:
+            a, b = level_db[index], level_db[nxt]
+            return frequency[index] + (-10.0 - a) / (b - a) * (frequency[nxt] - frequency[index])
+        index = nxt
+    raise MeasurementError("spectrum never falls 10 dB below its peak")
+
+
+def band_10db(time, value):
+    """-10 dB band edges around the spectral peak: (low, high, centre, width) in Hz."""
+    frequency, density = spectrum(time, value)
+    peak = int(np.argmax(density[1:])) + 1
+    if density[peak] <= 0:
+        raise MeasurementError("empty spectrum")
+    level_db = 10 * np.log10(np.maximum(density, 1e-300) / density[peak])
+    low = _edge_frequency(frequency, level_db, peak, -1)
+    high = _edge_frequency(frequency, level_db, peak, 1)
+    return low, high, 0.5 * (low + high), high - low
+
+
+def band_energy_pct(time, value, low, high):
+    frequency, density = spectrum(time, value)
+    inside = (frequency >= low) & (frequency <= high)
+    return 100.0 * density[inside].sum() / density.sum()

@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from measure import edges, lock, power
+from measure.waveform import MeasurementError, read_wrdata
+
+PERIOD = 960e-12
+
+
+def ramp_clock(delay, period=PERIOD, cycles=4, step=1e-12, edge=20e-12):
+    time = np.arange(0.0, cycles * period, step)
+    phase = np.mod(time - delay, period)
+    high = np.clip(phase / edge, 0, 1)
+    low = np.clip(1 - (phase - period / 2) / edge, 0, 1)
+    value = np.where(phase < period / 2, high, low)
+    value[time < delay] = 0.0
+    return time, 1.2 * value
+
+
+def test_rising_and_falling_crossings():
+    time, value = ramp_clock(100e-12)
+    rising = edges.crossings(time, value, 0.6, rising=True)
+    falling = edges.crossings(time, value, 0.6, rising=False)
+    assert rising[0] == pytest.approx(110e-12, abs=0.5e-12)
+    assert falling[0] == pytest.approx(100e-12 + 480e-12 + 10e-12, abs=0.5e-12)
+
+
+def test_tap_intervals_keep_order():
+    intervals = edges.tap_intervals([0, 55e-12, 120e-12, 185e-12])
+    assert intervals * 1e12 == pytest.approx([55, 65, 65])
+    with pytest.raises(MeasurementError):
+        edges.tap_intervals([0, 60e-12, 50e-12])
+    with pytest.raises(MeasurementError):
+        edges.tap_intervals([0, np.nan])
+
+
+def test_line_delay_sign():
+    ck0 = np.arange(10) * PERIOD
+    long_line = edges.line_delays(ck0, ck0[:9] + PERIOD + 20e-12)[1]
+    short_line = edges.line_delays(ck0, ck0[:9] + PERIOD - 20e-12)[1]
+    assert long_line * 1e12 == pytest.approx([20] * 9)
+    assert short_line * 1e12 == pytest.approx([-20] * 9)
+
+
+def acquisition(errors_ps, lock_rise_cycle, period=PERIOD):
+    count = len(errors_ps)
+    ck0 = np.arange(count + 1) * period
+    ck16 = ck0[:count] + period + np.asarray(errors_ps) * 1e-12
+    time = np.linspace(0, (count + 1) * period, 20 * (count + 1))
+    value = np.where(time >= lock_rise_cycle * period, 1.2, 0.0)
+    return ck0, ck16, time, value
+
+
+def test_lock_from_short_line():
+    errors = list(np.linspace(-300, -20, 30)) + [8, 3, -2, 1] + [0] * 30
+    ck0, ck16, time, value = acquisition(errors, 50)
+    result = lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+    assert result.aligned_cycle == 30
+    assert result.lock_cycles == pytest.approx(50, abs=0.05)
+    assert result.overshoot_ps == pytest.approx(8)
+    assert result.delay_periods == pytest.approx(1.0, abs=0.001)
+    assert not result.false_lock
+
+
+def test_lock_takes_later_of_alignment_and_pin():
+    errors = list(np.linspace(-80, -20, 60)) + [0] * 30
+    ck0, ck16, time, value = acquisition(errors, 20)
+    result = lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+    assert result.lock_cycles == pytest.approx(61, abs=0.05)
+    assert not result.false_lock
+    errors = list(np.linspace(-30, -13, 20)) + [0] * 40
+    ck0, ck16, time, value = acquisition(errors, 45)
+    result = lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+    assert result.lock_cycles == pytest.approx(45, abs=0.05)
+
+
+def test_false_lock_fails_the_figure():
+    errors = list(np.linspace(-300, -150, 20)) + list(np.linspace(-150, 0, 20)) + [0] * 20
+    ck0, ck16, time, value = acquisition(errors, 10)
+    result = lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+    assert result.lock_cycles == lock.FALSE_LOCK_CYCLES
+
+
+def test_lock_never_aligned_fails():
+    errors = list(np.linspace(-300, -100, 40))
+    ck0, ck16, time, value = acquisition(errors, 10)
+    with pytest.raises(MeasurementError):
+        lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+
+
+def test_overshoot_sign_follows_start():
+    errors = list(np.linspace(200, 10, 20)) + [-15, -6, 0] + [0] * 20
+    ck0, ck16, time, value = acquisition(errors, 40)
+    assert lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6).overshoot_ps == pytest.approx(15)
+
+
+def test_mean_power_known_current():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.full_like(time, 2e-3)
+    current[(time > 1e-9) & (time < 1.1e-9)] = 12e-3
+    # 10 mA extra for 0.1 ns inside 9.6 ns adds 0.104 mA
+    watts = power.mean_power(time, current, 1.2, 0.5e-9, 10, PERIOD)
+    assert watts == pytest.approx(1.2 * (2e-3 + 10e-3 * 0.1e-9 / 9.6e-9), rel=0.01)
+    with pytest.raises(MeasurementError):
+        power.mean_power(time, current, 1.2, 15e-9, 10, PERIOD)
+    with pytest.raises(MeasurementError):
+        power.mean_power(time, current, 1.2, 0.0, 2.5, PERIOD)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "short_row.txt", "no_header.txt"])
+def test_bad_wrdata_fails(name):
+    from pathlib import Path
+    with pytest.raises(MeasurementError):
+        read_wrdata(Path(__file__).parent / "cases" / name)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "none.txt")
+
+
+def test_good_wrdata(tmp_path):
+    from pathlib import Path
+    wave = read_wrdata(Path(__file__).parent / "cases" / "good.txt")
+    assert list(wave.columns) == ["v(outp)", "v(outn)"]
+    assert wave["v(outp)"][1] == pytest.approx(0.25)

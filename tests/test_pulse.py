@@ -1,0 +1,93 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import pulse
+from measure.waveform import MeasurementError
+from signals import gaussian_tone, wavelet
+
+
+def test_gaussian_tone_band():
+    # energy density exp(-(f - f0)^2 (2 pi sigma)^2), so -10 dB lies sqrt(ln 10) / (2 pi sigma) away
+    sigma = 200e-12
+    time, value = gaussian_tone(sigma=sigma, frequency=4.0e9)
+    low, high, centre, width = pulse.band_10db(time, value)
+    expected = 2 * math.sqrt(math.log(10)) / (2 * math.pi * sigma)
+    assert centre == pytest.approx(4.0e9, rel=0.01)
+    assert width == pytest.approx(expected, rel=0.02)
+
+
+def test_band_scales_with_envelope():
+    narrow = pulse.band_10db(*gaussian_tone(sigma=400e-12))[3]
+    wide = pulse.band_10db(*gaussian_tone(sigma=200e-12))[3]
+    assert wide / narrow == pytest.approx(2.0, rel=0.03)
+
+
+def test_wavelet_lobes_and_polarity():
+    time, value = wavelet(first_negative=True)
+    assert pulse.lobe_count(time, value, first_negative=True) == 8
+    assert pulse.lobe_count(time, value, first_negative=False) == 0
+    time, value = wavelet(first_negative=False)
+    assert pulse.lobe_count(time, value, first_negative=False) == 8
+    assert pulse.lobe_count(time, value, first_negative=True) == 0
+
+
+def test_wavelet_lobe_widths():
+    found = pulse.lobes(*wavelet())
+    widths = [l.width * 1e12 for l in found]
+    assert widths == pytest.approx([60, 120, 120, 120, 120, 120, 120, 60], abs=2.0)
+
+
+def test_wavelet_centre_near_design():
+    # an ideal burst of 120 ps half cycles sits near 1 / 240 ps
+    centre = pulse.band_10db(*wavelet())[2]
+    assert 3.8e9 < centre < 4.5e9
+
+
+def test_small_lobe_is_not_counted():
+    heights = [0.5, 0.5, 0.5, 0.05, 0.5, 0.5, 0.5, 0.5]
+    time, value = wavelet(heights=heights)
+    assert pulse.lobe_count(time, value, first_negative=True) == 6
+
+
+def test_peak_to_peak_takes_weakest_lobes_in_both_orders():
+    heights = [0.5, 0.6, 0.5, 0.4, 0.5, 0.5, 0.5, 0.5]
+    low_positive = pulse.peak_to_peak(*wavelet(first_negative=True, heights=heights))
+    # first negative: lobes 2, 4, 6 are positive, so the 0.4 lobe (index 3) is negative
+    assert low_positive == pytest.approx(0.5 + 0.4, abs=0.005)
+    heights = [0.5, 0.5, 0.5, 0.5, 0.5, 0.3, 0.5, 0.5]
+    assert pulse.peak_to_peak(*wavelet(heights=heights)) == pytest.approx(0.3 + 0.5, abs=0.005)
+
+
+def test_peak_to_peak_full_scale():
+    assert pulse.peak_to_peak(*wavelet()) == pytest.approx(1.0, abs=0.005)
+
+
+def test_balanced_wavelet_has_no_net_area():
+    assert pulse.net_area_pct(*wavelet()) < 0.5
+
+
+def test_net_area_of_offset_lobe():
+    # one inner lobe 10 % higher leaves 10 % of a lobe's area, less the edge ramps
+    heights = [0.5, 0.55, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5]
+    area = pulse.net_area_pct(*wavelet(heights=heights))
+    assert area == pytest.approx(10.0, rel=0.1)
+
+
+def test_in_band_energy():
+    time, value = gaussian_tone(sigma=300e-12, frequency=4.0e9)
+    assert pulse.band_energy_pct(time, value, 3.1e9, 5.0e9) > 90
+    assert pulse.band_energy_pct(time, value, 6.0e9, 8.0e9) < 1
+
+
+def test_garbled_inputs_fail():
+    time, value = wavelet()
+    with pytest.raises(MeasurementError):
+        pulse.band_10db(time[:5], value[:5])
+    bad = value.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasurementError):
+        pulse.lobes(time, bad)
+    with pytest.raises(MeasurementError):
+        pulse.peak_to_peak(time, np.zeros_like(value))
