@@ -4,7 +4,9 @@
 
 * supply and bias
 vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
+* bias current from its own supply, so vsupply carries the macro alone
+vbias_supply vbias 0 {vdd}
+ibias vbias ibias 20u
 
 * reference through 50 ohm with 40 ps edges
 vref ref_source 0 pulse(0 {vdd} 0.5n 40p 40p 440p 960p)

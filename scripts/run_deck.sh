@@ -11,7 +11,10 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$rundir"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$rundir/.spiceinit"
 for cell in "$root"/design/*.spice; do
-  [ "$(basename "$cell")" = weaveedge.spice ] || cat "$cell"
+  case $(basename "$cell") in
+    weaveedge.spice|dll.spice) ;;
+    *) cat "$cell" ;;
+  esac
 done > "$rundir/cells.spice"
 {
   head -n 1 "$deck"

@@ -1,0 +1,141 @@
+Design review findings
+======================
+
+The plan of weaveedge was reviewed twice before and during the first circuit
+work. Each finding below gives the failing case, its severity, the fix that
+the design carries and the test or run that covers it. Where no test covers a
+finding yet, the entry says so, and the open part stands in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The fire-gated tap buffers also clocked the lock detector and the fire
+       window, so with no trigger those clocks never toggled: no lock and no
+       lobes.
+     - Every tap buffer drives a gated EC copy and an ungated clock copy
+       (``tap_buffer``), and unused copies carry dummy loads (``dll``).
+     - COVER_R1
+   * - R2
+     - high
+     - An H-bridge sized for 1.0 V peak-to-peak at tt gives 0.73 to 0.90 V at
+       1.08 V with worst-case resistors, under the 0.9 V limit.
+     - The bridge is sized for at least 1.0 V at ss_hot and ss_cold in
+       schematic.
+     - COVER_R2
+   * - R3
+     - high
+     - The pull-ups switched off with the gate window, so at ff_cold the last
+       60 ps lobe recovered on the keeper alone and the net area reached about
+       160 %.
+     - ``pu_b`` comes from a ck16-clocked flop and stays on after the window
+       closes.
+     - COVER_R3
+   * - R4
+     - medium
+     - A three-inverter predriver put 13 to 44 fF of gate on P_b and N_b,
+       against a 40 fF node budget.
+     - Five tapered inverters, the first gate at most 8 fF.
+     - COVER_R4
+   * - R5
+     - high
+     - A disable left the loop armed and vctrl floating, so a re-enable could
+       drive the line to a rail or to a lock at twice the period.
+     - en and rst_n clear the controller asynchronously, preset holds vctrl at
+       vdd while disabled, and a harmonic sampler (ck8 at the line input edge)
+       flags a lock at twice the period.
+     - COVER_R5
+   * - R6
+     - high
+     - A controller on the 960 ps clock misses slow-corner timing, and its
+       late arm could pair the wrong PFD edges.
+     - The controller runs on ck0 / 2 and the PFD retimes arm at ck8.
+     - COVER_R6
+   * - R7
+     - high
+     - pol and range_hi sampled every cycle could flip the bridge inside a
+       pulse and give nine lobes.
+     - pol_q and range_q load only in a trigger cycle.
+     - COVER_R7
+   * - R8
+     - medium
+     - Icarus under d_cosim without a timescale never runs the controller,
+       and the XSPICE default delays are 1 ns.
+     - ``timescale 1ns/1ps`` in the controller, explicit d_cosim and bridge
+       delays.
+     - COVER_R8
+   * - R9
+     - high
+     - With heavy stage loads the loaded stage took 50 to 70 ps at ss_hot
+       full control, so the line could not reach one period.
+     - Light tap-buffer inputs and keepers, wide starve devices, and the
+       loaded stage delay at ss_hot is the first sizing entry.
+     - COVER_R9
+   * - R10
+     - high
+     - The ripple budget used the open-loop sensitivity, while the loop
+       high-passes a 50 MHz square disturbance by up to 1.95.
+     - The replica current rises with vdd and the loop gain is held to 0.06 to
+       0.15.
+     - COVER_R10
+   * - R11
+     - medium
+     - With full control at the delay budget, vctrl at lock sat near vdd and
+       the pump lost its headroom.
+     - delay_control reaches full current near vctrl = 0.75 V.
+     - COVER_R11
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - The early and harmonic samplers were clocked by the unbuffered line
+       input while ck16 and ck8 arrive through a tap buffer, so at ss_hot the
+       window could be met with the line still near minimum delay, and lock
+       could rise early.
+     - The samplers are clocked by ``ckin``, the line input through its own
+       tap buffer, and the chip bench reports a lock time of 999 cycles if
+       lock is ever high while ck16 is more than 90 ps from ck0.
+     - COVER_S1
+   * - S2
+     - high
+     - A trigger just before a disable left the gate and the pull-ups on, so
+       the next enable sent a pulse at minimum delay with no trigger.
+     - fire_window clears its trigger, gate and pull-up flops asynchronously
+       while en is low.
+     - COVER_S2
+   * - S3
+     - high
+     - The restart rules acted during acquisition, where harmonic reads 0 on
+       a short line and 64 cycles of misses can come before the window is
+       reached.
+     - Before lock first rises, harmonic = 0 is no restart cause and the miss
+       timeout is 96 controller cycles (192 reference cycles) from arming.
+     - COVER_S3
+   * - S4
+     - medium
+     - The controller runs in d_cosim and draws no supply current, so the
+       power figure left out its budget of 0.4 mW.
+     - ``chip.power_mw`` adds the controller's 0.4 mW budget, stated as an
+       estimate until the flow reports the routed controller's power.
+     - COVER_S4

@@ -1,0 +1,93 @@
+loaded delay stage against vctrl
+
+vsupply vdd 0 {vdd}
+vhalf half 0 {vdd/2}
+ven en_src 0 {vdd}
+ren en_src en 1k
+vctl vctrl_src 0 {vdd}
+rctl vctrl_src vctrl 1k
+
+* reference through 50 ohm, 40 ps edges
+vref ref_src 0 pulse(0 {vdd} 100p 40p 40p 440p 960p)
+rref ref_src ref 50
+
+xrx ref en lin_p lin_n vdd 0 ref_receiver
+xctl vctrl en vcn vcp vdd 0 delay_control
+
+* five stages, each loaded as in the line
+xs0 lin_p lin_n p0 n0 vcn vcp vdd 0 delay_stage
+xs1 p0 n0 p1 n1 vcn vcp vdd 0 delay_stage
+xs2 p1 n1 p2 n2 vcn vcp vdd 0 delay_stage
+xs3 p2 n2 p3 n3 vcn vcp vdd 0 delay_stage
+xs4 p3 n3 p4 n4 vcn vcp vdd 0 delay_stage
+.subckt tap_load tap vdd vss
+* tap buffer with two ec gates on eck and about 1.5 fF of flop gate on tck
+xbuf tap vss eck tck vdd vss tap_buffer
+xec1 vss eck vss vss sg13_lv_nmos w=1u l=0.13u
+xec2 vss eck vss vss sg13_lv_nmos w=1u l=0.13u
+xckn vss tck vss vss sg13_lv_nmos w=0.3u l=0.13u
+xckp vdd tck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+cwire_e eck vss 1f
+cwire_t tck vss 1f
+cwire_tap tap vss 2f
+.ends tap_load
+xl0p p0 vdd 0 tap_load
+xl0n n0 vdd 0 tap_load
+xl1p p1 vdd 0 tap_load
+xl1n n1 vdd 0 tap_load
+xl2p p2 vdd 0 tap_load
+xl2n n2 vdd 0 tap_load
+xl3p p3 vdd 0 tap_load
+xl3n n3 vdd 0 tap_load
+xl4p p4 vdd 0 tap_load
+xl4n n4 vdd 0 tap_load
+xs5 p4 n4 p5 n5 vcn vcp vdd 0 delay_stage
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save half vctrl p2 p3 n2 n3
+
+* full control first
+tran 2p 2.3n
+let hv = v(half)[0]
+meas tran drise trig v(p2) val=$&hv rise=2 targ v(p3) val=$&hv rise=2
+meas tran dfall trig v(p2) val=$&hv fall=2 targ v(p3) val=$&hv fall=2
+let full = 0.5e12 * (drise + dfall)
+let skew = 1e12 * abs(drise - dfall)
+echo "stage_delay_full_ps = $&full"
+echo "stage_rise_fall_full_ps = $&skew"
+destroy all
+
+* sweep over a fixed list
+echo "begin table stage delay against vctrl"
+echo "vctrl_v delay_ps rise_ps fall_ps rise_fall_ps"
+let worst = 0
+foreach vc 0.2 0.3 0.35 0.4 0.5 0.6 0.7 0.75 0.8 0.9 1.0 1.1
+  alter vctl dc = $vc
+  tran 2p 2.3n
+  let hv = v(half)[0]
+  let drise = 0
+  let dfall = 0
+  meas tran drise trig v(p2) val=$&hv rise=2 targ v(p3) val=$&hv rise=2
+  meas tran dfall trig v(p2) val=$&hv fall=2 targ v(p3) val=$&hv fall=2
+  let d = 0.5e12 * (drise + dfall)
+  let r = 1e12 * drise
+  let f = 1e12 * dfall
+  let s = abs(r - f)
+  if s > worst
+    let worst = s
+  end
+  echo "$vc $&d $&r $&f $&s"
+  if $vc = 0.35
+    echo "stage_delay_vctrl_0p35_ps = $&d"
+  end
+  if $vc = 0.8
+    echo "stage_delay_vctrl_0p80_ps = $&d"
+  end
+  destroy all
+end
+echo "end table"
+echo "stage_rise_fall_worst_ps = $&worst"
+.endc
+.end
