@@ -1,5 +1,7 @@
 * weaveedge chip bench: start-up from en, lock, then four pulses
 
+.include "$ROOT/design/dll.spice"
+.include "$ROOT/design/controller.spice"
 .include "$ROOT/design/weaveedge.spice"
 
 * supply and bias
@@ -7,6 +9,9 @@ vsupply vdd 0 {vdd}
 * bias current from its own supply, so vsupply carries the macro alone
 vbias_supply vbias 0 {vdd}
 ibias vbias ibias 20u
+* the source saturates against its own rail while the macro opens the pin
+dclamp ibias vbias bench_clamp
+.model bench_clamp d(is=1e-15 n=1)
 
 * reference through 50 ohm with 40 ps edges
 vref ref_source 0 pulse(0 {vdd} 0.5n 40p 40p 440p 960p)
@@ -18,17 +23,17 @@ ren en_source en 50
 vrst rst_source 0 {vdd}
 rrst rst_source rst_n 50
 
-* user logic, launched 100 ps after the ref edges of cycles 160, 170, 180 and 190
-vtrig trig_source 0 pwl(0 0 154.2n 0 154.24n {vdd} 155.16n {vdd} 155.2n 0
-+ 163.8n 0 163.84n {vdd} 164.76n {vdd} 164.8n 0
-+ 173.4n 0 173.44n {vdd} 174.36n {vdd} 174.4n 0
-+ 183.0n 0 183.04n {vdd} 183.96n {vdd} 184.0n 0)
+* user logic, launched 100 ps after the ref edges of cycles 120, 130, 140 and 150
+vtrig trig_source 0 pwl(0 0 115.8n 0 115.84n {vdd} 116.76n {vdd} 116.8n 0
++ 125.4n 0 125.44n {vdd} 126.36n {vdd} 126.4n 0
++ 135.0n 0 135.04n {vdd} 135.96n {vdd} 136.0n 0
++ 144.6n 0 144.64n {vdd} 145.56n {vdd} 145.6n 0)
 rtrig trig_source trig 50
 
 * pol and range_hi move inside the window cycle of the pulse before
-vpol pol_source 0 pwl(0 {vdd} 155.16n {vdd} 155.2n 0 164.76n 0 164.8n {vdd} 174.36n {vdd} 174.4n 0)
+vpol pol_source 0 pwl(0 {vdd} 116.76n {vdd} 116.8n 0 126.36n 0 126.4n {vdd} 135.96n {vdd} 136.0n 0)
 rpol pol_source pol 50
-vrange range_source 0 pwl(0 {vdd} 164.76n {vdd} 164.8n 0)
+vrange range_source 0 pwl(0 {vdd} 126.36n {vdd} 126.4n 0)
 rrange range_source range_hi 50
 
 * antenna and pads
@@ -42,8 +47,8 @@ clock lock 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(lock) v(xdut.p0) v(xdut.p16) i(vsupply)
-tran 2p 186n 0 5p
-wrdata chip.txt v(outp) v(outn) v(lock) v(xdut.p0) v(xdut.p16) i(vsupply)
+save v(outp) v(outn) v(lock) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply)
+tran 2p 147.2n 0 10p
+wrdata chip.txt v(outp) v(outn) v(lock) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply)
 .endc
 .end

@@ -16,7 +16,7 @@ RELEASE = 1.0e-9
 CONTROLLER_MW = 0.4
 
 # (fire cycle, first lobe negative, high range), in the order the bench fires them
-PULSES = [(161, False, True), (171, True, True), (181, False, False), (191, True, False)]
+PULSES = [(121, False, True), (131, True, True), (141, False, False), (151, True, False)]
 
 
 def cycle_start(cycle):
@@ -24,8 +24,8 @@ def cycle_start(cycle):
 
 
 def pulse_window(wave, cycle):
-    # the line lags ref by the receiver and up to one tap, so take the whole fire cycle and a little after
-    return wave.window(cycle_start(cycle) - 0.1e-9, cycle_start(cycle + 1) + 0.3e-9)
+    # the pulse leaves the bridge about 1.3 ns after its ref edge, so the window runs into the next cycle
+    return wave.window(cycle_start(cycle) - 0.1e-9, cycle_start(cycle + 1) + 0.7e-9)
 
 
 def show(name, value):
@@ -40,15 +40,18 @@ def main():
 
     # lock
     try:
-        ck0 = edges.crossings(wave.time, wave["v(xdut.p0)"], vdd / 2)
-        ck16 = edges.crossings(wave.time, wave["v(xdut.p16)"], vdd / 2)
-        result = lock.analyse(ck0, ck16, wave.time, wave["v(lock)"], RELEASE, PERIOD, vdd / 2,
+        taps = [edges.crossings(wave.time, wave[f"v(xdut.xdll.p{tap})"], vdd / 2)
+                for tap in (0, 4, 8, 12, 16)]
+        result = lock.analyse(taps, wave.time, wave["v(lock)"], RELEASE, PERIOD, vdd / 2,
                               stop=cycle_start(PULSES[0][0]))
         show("lock_cycles", result.lock_cycles)
         show("delay_periods", result.delay_periods)
         show("lock_overshoot_ps", result.overshoot_ps)
         if result.false_lock:
             print("note: lock was high while ck16 was more than 1.5 taps from ck0")
+        elif result.lock_cycles == lock.NO_LOCK_CYCLES:
+            print(f"note: no lock, the line never stayed within {lock.ALIGNED_PS:g} ps of ck0 "
+                  "or the lock pin did not stay high")
     except MeasurementError as error:
         print(f"note: no lock figures: {error}")
 

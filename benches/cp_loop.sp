@@ -26,9 +26,12 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save v(dummy) v(fb)
+save v(dummy) v(fb) v(vctrl)
 foreach vl 0.6 0.35 0.8
   alter vlock dc = $vl
+  op
+  let offset = (v(dummy) - v(vctrl))*1e3
+  set offset = "$&offset"
   ac dec 40 1k 100g
   let t = -v(dummy)/v(fb)
   let tmag = db(t)
@@ -40,10 +43,11 @@ foreach vl 0.6 0.35 0.8
   if $vl = 0.6
     echo "phase_margin_deg = $&pm"
     let ug = ugf_hz/1e6
-    echo "buffer_ugf_mhz = $&ug"
+    echo "unity_gain_mhz = $&ug"
     echo "buffer_dc_gain_db = $&dc_gain_db"
+    echo "buffer_offset_mv = $offset"
   else
-    echo "check at vctrl $vl: pm $&pm deg, ugf $&ugf_hz Hz, dc gain $&dc_gain_db dB"
+    echo "check at vctrl $vl: pm $&pm deg, ugf $&ugf_hz Hz, dc gain $&dc_gain_db dB, offset $offset mV"
   end
   destroy all
 end

@@ -1,11 +1,16 @@
 * weaveedge idle bench: en low with ref running
 
+.include "$ROOT/design/dll.spice"
+.include "$ROOT/design/controller.spice"
 .include "$ROOT/design/weaveedge.spice"
 
 vsupply vdd 0 {vdd}
 * bias current from its own supply, so vsupply carries the macro alone
 vbias_supply vbias 0 {vdd}
 ibias vbias ibias 20u
+* the source saturates against its own rail while the macro opens the pin
+dclamp ibias vbias bench_clamp
+.model bench_clamp d(is=1e-15 n=1)
 vref ref_source 0 pulse(0 {vdd} 0.5n 40p 40p 440p 960p)
 rref ref_source ref 50
 ven en_source 0 0

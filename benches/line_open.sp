@@ -11,18 +11,24 @@ vref ref_src 0 pulse(0 {vdd} 100p 40p 40p 440p 960p)
 rref ref_src ref 50
 
 xrx ref en lin_p lin_n vdd 0 ref_receiver
-xctl vctrl en vcn vcp vdd 0 delay_control
+xctl vctrl en nbias vcn vcp vdd 0 delay_control
+
+* fixed leg of the delay control from the bias mirror, as in the dll
+vbias_supply vbias 0 {vdd}
+ibias vbias ibias 20u
+xbias ibias en nbias vdd 0 bias
+
 xline lin_p lin_n vcn vcp p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8 p9 n9 p10 n10 p11 n11 p12 n12 p13 n13 p14 n14 p15 n15 p16 n16 vdd 0 delay_line
 
-* ec copies see two edge-combiner gates, clock copies about 1.5 fF of flop gate
+* each tap buffer with the loads it has in the macro
 .subckt tap_load tap vdd vss
 xbuf tap vss eck tck vdd vss tap_buffer
-xec1 vss eck vss vss sg13_lv_nmos w=1u l=0.13u
-xec2 vss eck vss vss sg13_lv_nmos w=1u l=0.13u
-xckn vss tck vss vss sg13_lv_nmos w=0.3u l=0.13u
-xckp vdd tck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-cwire_e eck vss 1f
-cwire_t tck vss 1f
+xec1 vss eck vss vss sg13_lv_nmos w=7u l=0.13u ng=2
+xec2 vss eck vss vss sg13_lv_nmos w=7u l=0.13u ng=2
+xckn vss tck vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xckp vdd tck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+cwire_e eck vss 4f
+cwire_t tck vss 4f
 .ends tap_load
 
 * tap buffers on both rails and on the line input

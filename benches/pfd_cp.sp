@@ -29,7 +29,7 @@ rarm arm_src arm 50
 xbias ibias en nbias vdd_pump vss bias
 xpfd ref_ck fb_ck ck8 arm up up_b dn dn_b vdd vss pfd
 xpump up up_b dn dn_b preset en nbias vctrl vdd_pump vss charge_pump
-xload vctrl en vcn vcp vdd vss delay_control
+xload vctrl en nbias vcn vcp vdd vss delay_control
 
 .ic v(vctrl)=0.6
 
@@ -37,8 +37,9 @@ xload vctrl en vcn vcp vdd vss delay_control
 
 .control
 set num_threads=1
-save v(vctrl) v(up) v(dn) v(ck8) v(xpfd.armq) i(vpump)
-let kdl = 500
+save v(vctrl) v(up_b) v(dn) v(ck8) v(xpfd.armq) i(vpump)
+* line slope near lock at tt, ps/V
+let kdl = 600
 let cycles = 6
 
 * preset, then arming and the line 200 ps short from vdd
@@ -68,8 +69,8 @@ tran 2p 16n
 meas tran dn_r when v(dn)=0.6 rise=1 td=8.5n
 meas tran dn_f when v(dn)=0.6 fall=1 td=$&dn_r
 let dn_w = dn_f - dn_r
-meas tran up_r when v(up)=0.6 rise=1 td=8.5n
-meas tran up_f when v(up)=0.6 fall=1 td=$&up_r
+meas tran up_r when v(up_b)=0.6 fall=1 td=8.5n
+meas tran up_f when v(up_b)=0.6 rise=1 td=$&up_r
 let up_w = up_f - up_r
 meas tran v1 find v(vctrl) at=8.68n
 meas tran v2 find v(vctrl) at=14.44n
@@ -93,8 +94,8 @@ tran 2p 16n
 meas tran dn_r when v(dn)=0.6 rise=1 td=8.5n
 meas tran dn_f when v(dn)=0.6 fall=1 td=$&dn_r
 let dn_w = dn_f - dn_r
-meas tran up_r when v(up)=0.6 rise=1 td=8.5n
-meas tran up_f when v(up)=0.6 fall=1 td=$&up_r
+meas tran up_r when v(up_b)=0.6 fall=1 td=8.5n
+meas tran up_f when v(up_b)=0.6 rise=1 td=$&up_r
 let up_w = up_f - up_r
 meas tran v1 find v(vctrl) at=8.68n
 meas tran v2 find v(vctrl) at=14.44n
@@ -115,8 +116,8 @@ tran 2p 16n
 meas tran dn_r when v(dn)=0.6 rise=1 td=8.5n
 meas tran dn_f when v(dn)=0.6 fall=1 td=$&dn_r
 let dn_w = dn_f - dn_r
-meas tran up_r when v(up)=0.6 rise=1 td=8.5n
-meas tran up_f when v(up)=0.6 fall=1 td=$&up_r
+meas tran up_r when v(up_b)=0.6 fall=1 td=8.5n
+meas tran up_f when v(up_b)=0.6 rise=1 td=$&up_r
 let up_w = up_f - up_r
 meas tran v1 find v(vctrl) at=8.68n
 meas tran v2 find v(vctrl) at=14.44n

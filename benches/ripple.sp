@@ -9,7 +9,7 @@ vsupply vdd 0 pulse({vdd-0.015} {vdd+0.015} 20n 100p 100p 9.9n 20n)
 * bias current from its own supply, so vsupply carries the macro alone
 vbias_supply vbias 0 {vdd}
 ibias vbias ibias 20u
-vref ref_source 0 pulse(0 1.2 0.5n 40p 40p 440p 960p)
+vref ref_source 0 pulse(0 {vdd} 0.5n 40p 40p 440p 960p)
 rref ref_source ref 50
 ven en_source 0 {vdd}
 ren en_source en 50
@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(xdll.p15)
-tran 2p 80n 0 5p
+tran 2p 80n 0 10p
 wrdata ripple.txt v(ref) v(xdll.p15)
 .endc
 .end

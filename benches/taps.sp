@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(vctrl) v(xdll.p0) v(xdll.p1) v(xdll.p2) v(xdll.p3) v(xdll.p4) v(xdll.p5) v(xdll.p6) v(xdll.p7) v(xdll.p8) v(xdll.p9) v(xdll.p10) v(xdll.p11) v(xdll.p12) v(xdll.p13) v(xdll.p14) v(xdll.p15) v(xdll.p16)
-tran 2p 50n 0 5p
+tran 2p 50n 0 10p
 wrdata taps.txt v(ref) v(vctrl) v(xdll.p0) v(xdll.p1) v(xdll.p2) v(xdll.p3) v(xdll.p4) v(xdll.p5) v(xdll.p6) v(xdll.p7) v(xdll.p8) v(xdll.p9) v(xdll.p10) v(xdll.p11) v(xdll.p12) v(xdll.p13) v(xdll.p14) v(xdll.p15) v(xdll.p16)
 .endc
 .end

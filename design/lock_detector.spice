@@ -16,7 +16,7 @@ xo_ne early eqb vss vss sg13_lv_nmos w=0.3u l=0.13u $ restores the dynamic node,
 * late, ck16 at ck1
 xl1_p la ck16 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ data gate, stacked with the clock device
 xl2_p lx ck1 la vdd sg13_lv_pmos w=0.6u l=0.13u $ clock gate kept small for tap loading
-xl1_n lx ck16 vss vss sg13_lv_nmos w=0.3u l=0.13u $ data gate, minimum
+xl1_n lx ck16 vss vss sg13_lv_nmos w=0.3u l=0.6u $ long, pulls the late edge of the window in to about 1.2 taps
 xl3_p ly ck1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ precharge, clock gate kept small for tap loading
 xl2_n ly lx lb vss sg13_lv_nmos w=1u l=0.13u $ strong against the stage 3 glitch
 xl3_n lb ck1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ two-high stack, clock gate kept small for tap loading

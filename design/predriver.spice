@@ -1,12 +1,40 @@
-.subckt predriver in out vdd vss
-xmn1 s1 in vss vss sg13_lv_nmos w=1u l=0.13u
-xmp1 s1 in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xmn2 s2 s1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xmp2 s2 s1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xmn3 s3 s2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmp3 s3 s2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xmn4 s4 s3 vss vss sg13_lv_nmos w=20u l=0.13u ng=10
-xmp4 s4 s3 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-xmn5 out s4 vss vss sg13_lv_nmos w=52u l=0.13u ng=26
-xmp5 out s4 vdd vdd sg13_lv_pmos w=104u l=0.13u ng=52
+.subckt predriver own1_b own2_b other1_b other2_b pol_q out vdd vss
+
+* polarity select
+xmsp sel_b pol_q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 24 um of pass-gate gate, settled before the window at ss_hot
+xmsn sel_b pol_q vss vss sg13_lv_nmos w=1.5u l=0.13u $ 12 um of pass-gate gate
+
+* pass gates on the combiner nodes, own branch while pol_q is high
+* selecting here lets each predriver drive one bank of one output (about 200 fF) instead of both banks of both
+xmt1n own1_b pol_q m1 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ about 300 ohm into the first gate
+xmt1p own1_b sel_b m1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ about 300 ohm into the first gate
+xmt2n own2_b pol_q m2 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m1
+xmt2p own2_b sel_b m2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m1
+xmt3n other1_b sel_b m1 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m1
+xmt3p other1_b pol_q m1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m1
+xmt4n other2_b sel_b m2 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m1
+xmt4p other2_b pol_q m2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m1
+
+* first gates, one inverter per node position (5 um, about 8 fF)
+* position 1 always carries an end lobe (ck1 ck2' or ck14 ck15'), so its threshold is set higher to catch the 60 ps dip
+xmn1a p1 m1 vss vss sg13_lv_nmos w=1u l=0.13u $ threshold near 0.65 V
+xmp1a p1 m1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ threshold near 0.65 V
+xmn1b p2 m2 vss vss sg13_lv_nmos w=1.5u l=0.13u $ threshold near 0.55 V
+xmp1b p2 m2 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 $ threshold near 0.55 V
+xmn2a q1 p1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ fanout 2
+xmp2a q1 p1 vdd vdd sg13_lv_pmos w=6.5u l=0.13u ng=2 $ fanout 2
+xmn2b q2 p2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as q1
+xmp2b q2 p2 vdd vdd sg13_lv_pmos w=6.5u l=0.13u ng=2 $ as q1
+
+* merge of the two positions, a nand so that the series pair is nmos
+xmn3a s3 q1 s3m vss sg13_lv_nmos w=8u l=0.13u ng=4 $ series pair, twice the inverter width
+xmn3b s3m q2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ series pair, twice the inverter width
+xmp3a s3 q1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ fanout 2
+xmp3b s3 q2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ fanout 2
+
+* two inverters at a taper near 2 into seven bridge segments (about 200 fF)
+xmn4 s4 s3 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 $ taper 2
+xmp4 s4 s3 vdd vdd sg13_lv_pmos w=21u l=0.13u ng=8 $ taper 2
+xmn5 out s4 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 $ taper 2 into the bridge
+xmp5 out s4 vdd vdd sg13_lv_pmos w=42u l=0.13u ng=14 $ taper 2 into the bridge
 .ends

@@ -25,14 +25,14 @@ First review of the plan
        lobes.
      - Every tap buffer drives a gated EC copy and an ungated clock copy
        (``tap_buffer``), and unused copies carry dummy loads (``dll``).
-     - COVER_R1
+     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``).
    * - R2
      - high
      - An H-bridge sized for 1.0 V peak-to-peak at tt gives 0.73 to 0.90 V at
        1.08 V with worst-case resistors, under the 0.9 V limit.
      - The bridge is sized for at least 1.0 V at ss_hot and ss_cold in
        schematic.
-     - COVER_R2
+     - ``amplitude_high`` on the chip bench at every corner. At ss_hot the first cut gives no pulse, so the row stands in ``signoff/pending``.
    * - R3
      - high
      - The pull-ups switched off with the gate window, so at ff_cold the last
@@ -40,13 +40,13 @@ First review of the plan
        160 %.
      - ``pu_b`` comes from a ck16-clocked flop and stays on after the window
        closes.
-     - COVER_R3
+     - ``net_area`` on the chip bench at every corner, and ``fire_disable`` prints how long the pull-ups stay on after the window. The first cut misses the net-area limit (pending).
    * - R4
      - medium
      - A three-inverter predriver put 13 to 44 fF of gate on P_b and N_b,
        against a 40 fF node budget.
      - Five tapered inverters, the first gate at most 8 fF.
-     - COVER_R4
+     - Not covered yet. The first gate on each combiner node is 5 um (about 8 fF), but the node load is over the 40 fF budget, and the check belongs to the extracted edge combiner, which is not drawn yet (pending).
    * - R5
      - high
      - A disable left the loop armed and vctrl floating, so a re-enable could
@@ -54,46 +54,46 @@ First review of the plan
      - en and rst_n clear the controller asynchronously, preset holds vctrl at
        vdd while disabled, and a harmonic sampler (ck8 at the line input edge)
        flags a lock at twice the period.
-     - COVER_R5
+     - Chip bench starts from en rising. ``ctl_cosim`` rows show the asynchronous clear. The run near twice the period (``make harmonic``, see the harmonic start document) could not reach twice the period at tt, so the restart is not shown (pending).
    * - R6
      - high
      - A controller on the 960 ps clock misses slow-corner timing, and its
        late arm could pair the wrong PFD edges.
      - The controller runs on ck0 / 2 and the PFD retimes arm at ck8.
-     - COVER_R6
+     - The PFD retime is exercised by every chip run. ``flow_slack_slow`` waits for the flow script (pending), and the chip bench at ss_hot does not lock in the first cut (pending).
    * - R7
      - high
      - pol and range_hi sampled every cycle could flip the bridge inside a
        pulse and give nine lobes.
      - pol_q and range_q load only in a trigger cycle.
-     - COVER_R7
+     - The chip bench changes pol and range_hi inside each window cycle (``chip.lobes``).
    * - R8
      - medium
      - Icarus under d_cosim without a timescale never runs the controller,
        and the XSPICE default delays are 1 ns.
      - ``timescale 1ns/1ps`` in the controller, explicit d_cosim and bridge
        delays.
-     - COVER_R8
+     - ``ctl_cosim`` rows ``controller_arm``, ``controller_lock`` and ``controller_harmonic_restart`` at tt, and lock in the chip bench.
    * - R9
      - high
      - With heavy stage loads the loaded stage took 50 to 70 ps at ss_hot
        full control, so the line could not reach one period.
      - Light tap-buffer inputs and keepers, wide starve devices, and the
        loaded stage delay at ss_hot is the first sizing entry.
-     - COVER_R9
+     - ``make sizing`` prints ``stage_delay_full_ss_hot_ps`` first. The first cut gives 63.5 ps against 50 ps, and the taps rows at ss_hot stand in ``signoff/pending``.
    * - R10
      - high
      - The ripple budget used the open-loop sensitivity, while the loop
        high-passes a 50 MHz square disturbance by up to 1.95.
      - The replica current rises with vdd and the loop gain is held to 0.06 to
        0.15.
-     - COVER_R10
+     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``).0
    * - R11
      - medium
      - With full control at the delay budget, vctrl at lock sat near vdd and
        the pump lost its headroom.
      - delay_control reaches full current near vctrl = 0.75 V.
-     - COVER_R11
+     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``).1
 
 Second review of the plan
 -------------------------
@@ -116,14 +116,14 @@ Second review of the plan
      - The samplers are clocked by ``ckin``, the line input through its own
        tap buffer, and the chip bench reports a lock time of 999 cycles if
        lock is ever high while ck16 is more than 90 ps from ck0.
-     - COVER_S1
+     - Fixed in ``dll`` (``ckin`` through its own tap buffer) and in the chip bench post script. A window sweep at tt put the lock window at about -0.6 to +1.5 taps, with no margin on the late side (open, see the design notes).
    * - S2
      - high
      - A trigger just before a disable left the gate and the pull-ups on, so
        the next enable sent a pulse at minimum delay with no trigger.
      - fire_window clears its trigger, gate and pull-up flops asynchronously
        while en is low.
-     - COVER_S2
+     - ``fire_disable`` rows ``no_pulse_after_disable`` and ``pulse_after_reenable``.
    * - S3
      - high
      - The restart rules acted during acquisition, where harmonic reads 0 on
@@ -131,11 +131,11 @@ Second review of the plan
        reached.
      - Before lock first rises, harmonic = 0 is no restart cause and the miss
        timeout is 96 controller cycles (192 reference cycles) from arming.
-     - COVER_S3
+     - Row ``controller_acquire`` on ``ctl_cosim``: arm stays high while harmonic reads 0 before the first lock. The 96-cycle timeout has no kept test yet; it belongs to the controller testbench (pending).
    * - S4
      - medium
      - The controller runs in d_cosim and draws no supply current, so the
        power figure left out its budget of 0.4 mW.
      - ``chip.power_mw`` adds the controller's 0.4 mW budget, stated as an
        estimate until the flow reports the routed controller's power.
-     - COVER_S4
+     - ``chip.power_mw`` prints the controller estimate as a note.

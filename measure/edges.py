@@ -29,20 +29,40 @@ def tap_intervals(edge_times):
     return intervals
 
 
-def line_delays(ck0_edges, ck16_edges):
-    """Delay from each ck0 edge to the ck16 edge it launched.
+def line_delays(tap_edges):
+    """Delay from ck0 to each ck16 edge, traced back through intermediate taps.
 
-    The line passes edges in order, so the k-th ck16 edge after enable
-    belongs to the k-th ck0 edge. Returns the delays and the phase errors
-    against the next ck0 edge (positive: ck16 late, line too long).
+    tap_edges holds the rising edges of ck0, some intermediate taps and ck16,
+    in line order, with each section shorter than one period, so the edge
+    that launched a later one is the latest edge before it on the tap ahead.
+    Tracing by time keeps the pairing right when the line swallows an edge
+    during start-up. Returns the ck16 edge times, the delays and the phase
+    errors against the ck0 edge that follows the launching one (positive:
+    ck16 late, line too long).
     """
-    ck0 = np.asarray(ck0_edges, dtype=float)
-    ck16 = np.asarray(ck16_edges, dtype=float)
-    if ck0.size < 2 or ck16.size < 1:
+    taps = [np.asarray(edges, dtype=float) for edges in tap_edges]
+    if len(taps) < 2 or any(edges.ndim != 1 for edges in taps):
+        raise MeasurementError("need edges of ck0 and ck16 at least")
+    if taps[0].size < 2 or taps[-1].size < 1:
         raise MeasurementError("too few ck0 or ck16 edges")
-    if ck16[0] <= ck0[0]:
-        raise MeasurementError("first ck16 edge comes before the first ck0 edge")
-    count = min(ck0.size - 1, ck16.size)
-    delays = ck16[:count] - ck0[:count]
-    errors = ck16[:count] - ck0[1:count + 1]
-    return delays, errors
+
+    ends, delays, errors = [], [], []
+    for end in taps[-1]:
+        origin = end
+        for edges in reversed(taps[:-1]):
+            earlier = edges[edges < origin]
+            if earlier.size == 0:
+                origin = None
+                break
+            origin = earlier[-1]
+        if origin is None:
+            continue
+        following = taps[0][taps[0] > origin]
+        if following.size == 0:
+            continue
+        ends.append(end)
+        delays.append(end - origin)
+        errors.append(end - following[0])
+    if not ends:
+        raise MeasurementError("no ck16 edge traces back to a ck0 edge")
+    return np.array(ends), np.array(delays), np.array(errors)

@@ -9,6 +9,8 @@ from .waveform import MeasurementError
 ALIGNED_PS = 12.0
 FALSE_LOCK_PS = 90.0
 FALSE_LOCK_CYCLES = 999
+NO_LOCK_CYCLES = 999
+SETTLED_CYCLES = 8
 
 
 @dataclass
@@ -21,30 +23,29 @@ class LockResult:
     lock_rise: float
 
 
-def analyse(ck0_edges, ck16_edges, lock_time, lock_value, release, period, threshold, stop=None):
+def analyse(tap_edges, lock_time, lock_value, release, period, threshold, stop=None):
     """Figures of one start-up from reset release.
+
+    tap_edges holds rising edges of ck0, intermediate taps and ck16, as
+    edges.line_delays takes them.
 
     The line counts as locked from the first ck16 edge after which every
     phase error stays within ALIGNED_PS. lock_cycles is the later of that
     edge and the last rise of the lock pin, in periods after release. If the
     pin is ever high while a phase error exceeds FALSE_LOCK_PS, lock_cycles
-    is FALSE_LOCK_CYCLES, which no limit passes.
+    is FALSE_LOCK_CYCLES, which no limit passes. A line that never stays
+    within ALIGNED_PS, or a pin that does not rise and stay high, gives
+    NO_LOCK_CYCLES, and the delay is then taken over the last SETTLED_CYCLES.
     """
-    ck0 = np.asarray(ck0_edges, dtype=float)
-    ck16 = np.asarray(ck16_edges, dtype=float)
+    taps = [np.asarray(edges, dtype=float) for edges in tap_edges]
     if stop is not None:
-        ck0 = ck0[ck0 <= stop]
-        ck16 = ck16[ck16 <= stop]
-    ck0 = ck0[ck0 >= release]
-    ck16 = ck16[ck16 > ck0[0]] if ck0.size else ck16
-    delays, errors = line_delays(ck0, ck16)
-    edge_time = ck16[: errors.size]
+        taps = [edges[edges <= stop] for edges in taps]
+    taps[0] = taps[0][taps[0] >= release]
+    edge_time, delays, errors = line_delays(taps)
     errors_ps = errors * 1e12
-
     outside = np.nonzero(np.abs(errors_ps) > ALIGNED_PS)[0]
     aligned = 0 if outside.size == 0 else int(outside[-1]) + 1
-    if aligned >= errors.size:
-        raise MeasurementError("the line never stays within the lock window")
+    settled = aligned < errors.size
 
     lock_time = np.asarray(lock_time, dtype=float)
     lock_value = np.asarray(lock_value, dtype=float)
@@ -53,15 +54,17 @@ def analyse(ck0_edges, ck16_edges, lock_time, lock_value, release, period, thres
     rises = crossings(lock_time, lock_value, threshold, rising=True)
     rises = rises[rises >= release]
     high_at_end = lock_value[-1] > threshold
-    if rises.size == 0 or not high_at_end:
-        raise MeasurementError("the lock pin does not rise and stay high")
-    lock_rise = rises[-1]
+    pin_locked = rises.size > 0 and high_at_end
+    lock_rise = rises[-1] if pin_locked else float("nan")
 
     high = np.interp(edge_time, lock_time, lock_value) > threshold
     false_lock = bool(np.any(high & (np.abs(errors_ps) > FALSE_LOCK_PS)))
 
-    locked_at = max(edge_time[aligned], lock_rise)
-    cycles = (locked_at - release) / period
+    if settled and pin_locked:
+        cycles = (max(edge_time[aligned], lock_rise) - release) / period
+    else:
+        cycles = NO_LOCK_CYCLES
+        aligned = max(0, errors.size - SETTLED_CYCLES)
     if false_lock:
         cycles = FALSE_LOCK_CYCLES
 

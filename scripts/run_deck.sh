@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # run one deck outside signoff: scripts/run_deck.sh DECK CORNER RUNDIR
-# the deck instantiates cells by name, as under signoff; every leaf block in design/ is
-# included, and the top level is left to the deck's own .include as under signoff
+# every leaf block in design/ goes into cells.spice, as under signoff; the levels
+# (dll, controller, weaveedge) come in through the deck's own includes, which are
+# inlined with $ROOT resolved so that d_cosim finds the compiled controller
 set -euo pipefail
 deck=$1
 corner=${2:-tt}
@@ -12,7 +13,7 @@ mkdir -p "$rundir"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$rundir/.spiceinit"
 for cell in "$root"/design/*.spice; do
   case $(basename "$cell") in
-    weaveedge.spice|dll.spice) ;;
+    weaveedge.spice|dll.spice|controller.spice) ;;
     *) cat "$cell" ;;
   esac
 done > "$rundir/cells.spice"
@@ -20,7 +21,21 @@ done > "$rundir/cells.spice"
   head -n 1 "$deck"
   python3 "$root/scripts/corner_header.py" "$corner"
   echo ".include cells.spice"
-  tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
+  sed -n 's/^options = "\(.*\)"/.options \1/p' "$root/signoff/weaveedge.toml"
+  tail -n +2 "$deck" | python3 -c '
+import re, sys
+root = sys.argv[1]
+pattern = re.compile(r"^\.include\s+\"?\$ROOT/([^\"\s]+)\"?", re.I)
+def emit(lines):
+    for line in lines:
+        match = pattern.match(line)
+        if match:
+            with open(f"{root}/{match.group(1)}") as handle:
+                emit(handle.read().splitlines(True))
+        else:
+            sys.stdout.write(line.replace("$ROOT", root))
+emit(sys.stdin)
+' "$root"
 } > "$rundir/run.sp"
 
 cd "$rundir"

@@ -31,7 +31,7 @@ while k <= 240
   let b = 1e6 * idn[k]
   let c = 1e-9 * ftn[k]
   echo "$&vg $&a $&b $&c"
-  let k = k + 10
+  let k = k + 20
 end
 echo "end table"
 echo "gate_cap_nmos_ff_per_um = $&gate_cap_n_ff"
@@ -51,7 +51,7 @@ while k <= 240
   let b = 1e6 * idp[k]
   let c = 1e-9 * ftp[k]
   echo "$&vg $&a $&b $&c"
-  let k = k + 10
+  let k = k + 20
 end
 echo "end table"
 .endc

@@ -12,7 +12,12 @@ vref ref_src 0 pulse(0 {vdd} 100p 40p 40p 440p 960p)
 rref ref_src ref 50
 
 xrx ref en lin_p lin_n vdd 0 ref_receiver
-xctl vctrl en vcn vcp vdd 0 delay_control
+xctl vctrl en nbias vcn vcp vdd 0 delay_control
+
+* fixed leg of the delay control from the bias mirror, as in the dll
+vbias_supply vbias 0 {vdd}
+ibias vbias ibias 20u
+xbias ibias en nbias vdd 0 bias
 
 * five stages, each loaded as in the line
 xs0 lin_p lin_n p0 n0 vcn vcp vdd 0 delay_stage
@@ -21,14 +26,14 @@ xs2 p1 n1 p2 n2 vcn vcp vdd 0 delay_stage
 xs3 p2 n2 p3 n3 vcn vcp vdd 0 delay_stage
 xs4 p3 n3 p4 n4 vcn vcp vdd 0 delay_stage
 .subckt tap_load tap vdd vss
-* tap buffer with two ec gates on eck and about 1.5 fF of flop gate on tck
+* tap buffer with the loads it has in the macro
 xbuf tap vss eck tck vdd vss tap_buffer
-xec1 vss eck vss vss sg13_lv_nmos w=1u l=0.13u
-xec2 vss eck vss vss sg13_lv_nmos w=1u l=0.13u
-xckn vss tck vss vss sg13_lv_nmos w=0.3u l=0.13u
-xckp vdd tck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-cwire_e eck vss 1f
-cwire_t tck vss 1f
+xec1 vss eck vss vss sg13_lv_nmos w=7u l=0.13u ng=2
+xec2 vss eck vss vss sg13_lv_nmos w=7u l=0.13u ng=2
+xckn vss tck vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xckp vdd tck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+cwire_e eck vss 4f
+cwire_t tck vss 4f
 cwire_tap tap vss 2f
 .ends tap_load
 xl0p p0 vdd 0 tap_load
@@ -48,7 +53,7 @@ xs5 p4 n4 p5 n5 vcn vcp vdd 0 delay_stage
 set num_threads=1
 save half vctrl p2 p3 n2 n3
 
-* full control first
+* full control, vctrl at vdd as under preset
 tran 2p 2.3n
 let hv = v(half)[0]
 meas tran drise trig v(p2) val=$&hv rise=2 targ v(p3) val=$&hv rise=2
@@ -59,11 +64,23 @@ echo "stage_delay_full_ps = $&full"
 echo "stage_rise_fall_full_ps = $&skew"
 destroy all
 
-* sweep over a fixed list
+* least control, vctrl at 0
+alter vctl dc = 0
+tran 2p 2.3n
+let hv = v(half)[0]
+meas tran drise trig v(p2) val=$&hv rise=2 targ v(p3) val=$&hv rise=2
+meas tran dfall trig v(p2) val=$&hv fall=2 targ v(p3) val=$&hv fall=2
+let least = 0.5e12 * (drise + dfall)
+let skew = 1e12 * abs(drise - dfall)
+echo "stage_delay_least_ps = $&least"
+echo "stage_rise_fall_least_ps = $&skew"
+destroy all
+
+* short sweep; a failed measure leaves zeros in its row
 echo "begin table stage delay against vctrl"
 echo "vctrl_v delay_ps rise_ps fall_ps rise_fall_ps"
 let worst = 0
-foreach vc 0.2 0.3 0.35 0.4 0.5 0.6 0.7 0.75 0.8 0.9 1.0 1.1
+foreach vc 0.35 0.45 0.55 0.65 0.8
   alter vctl dc = $vc
   tran 2p 2.3n
   let hv = v(half)[0]
@@ -79,12 +96,6 @@ foreach vc 0.2 0.3 0.35 0.4 0.5 0.6 0.7 0.75 0.8 0.9 1.0 1.1
     let worst = s
   end
   echo "$vc $&d $&r $&f $&s"
-  if $vc = 0.35
-    echo "stage_delay_vctrl_0p35_ps = $&d"
-  end
-  if $vc = 0.8
-    echo "stage_delay_vctrl_0p80_ps = $&d"
-  end
   destroy all
 end
 echo "end table"

@@ -36,25 +36,44 @@ def test_tap_intervals_keep_order():
 
 def test_line_delay_sign():
     ck0 = np.arange(10) * PERIOD
-    long_line = edges.line_delays(ck0, ck0[:9] + PERIOD + 20e-12)[1]
-    short_line = edges.line_delays(ck0, ck0[:9] + PERIOD - 20e-12)[1]
+    long_line = edges.line_delays([ck0, ck0 + 490e-12, ck0[:9] + PERIOD + 20e-12])[2]
+    short_line = edges.line_delays([ck0, ck0 + 470e-12, ck0[:9] + PERIOD - 20e-12])[2]
     assert long_line * 1e12 == pytest.approx([20] * 9)
     assert short_line * 1e12 == pytest.approx([-20] * 9)
+
+
+def test_line_delay_survives_a_swallowed_edge():
+    ck0 = np.arange(12) * PERIOD
+    ck8 = np.delete(ck0 + 500e-12, 3)
+    ck16 = np.delete(ck0[:11] + PERIOD + 30e-12, 3)
+    ends, delays, errors = edges.line_delays([ck0, ck8, ck16])
+    assert ends.size == 10
+    assert delays * 1e12 == pytest.approx([990] * 10)
+    assert errors * 1e12 == pytest.approx([30] * 10)
+
+
+def test_line_delay_needs_both_ends():
+    ck0 = np.arange(5) * PERIOD
+    with pytest.raises(MeasurementError):
+        edges.line_delays([ck0])
+    with pytest.raises(MeasurementError):
+        edges.line_delays([ck0, ck0[:0]])
 
 
 def acquisition(errors_ps, lock_rise_cycle, period=PERIOD):
     count = len(errors_ps)
     ck0 = np.arange(count + 1) * period
     ck16 = ck0[:count] + period + np.asarray(errors_ps) * 1e-12
+    ck8 = (ck0[:count] + ck16) / 2
     time = np.linspace(0, (count + 1) * period, 20 * (count + 1))
     value = np.where(time >= lock_rise_cycle * period, 1.2, 0.0)
-    return ck0, ck16, time, value
+    return [ck0, ck8, ck16], time, value
 
 
 def test_lock_from_short_line():
     errors = list(np.linspace(-300, -20, 30)) + [8, 3, -2, 1] + [0] * 30
-    ck0, ck16, time, value = acquisition(errors, 50)
-    result = lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+    taps, time, value = acquisition(errors, 50)
+    result = lock.analyse(taps, time, value, 0.0, PERIOD, 0.6)
     assert result.aligned_cycle == 30
     assert result.lock_cycles == pytest.approx(50, abs=0.05)
     assert result.overshoot_ps == pytest.approx(8)
@@ -64,34 +83,48 @@ def test_lock_from_short_line():
 
 def test_lock_takes_later_of_alignment_and_pin():
     errors = list(np.linspace(-80, -20, 60)) + [0] * 30
-    ck0, ck16, time, value = acquisition(errors, 20)
-    result = lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+    taps, time, value = acquisition(errors, 20)
+    result = lock.analyse(taps, time, value, 0.0, PERIOD, 0.6)
     assert result.lock_cycles == pytest.approx(61, abs=0.05)
     assert not result.false_lock
     errors = list(np.linspace(-30, -13, 20)) + [0] * 40
-    ck0, ck16, time, value = acquisition(errors, 45)
-    result = lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+    taps, time, value = acquisition(errors, 45)
+    result = lock.analyse(taps, time, value, 0.0, PERIOD, 0.6)
     assert result.lock_cycles == pytest.approx(45, abs=0.05)
 
 
 def test_false_lock_fails_the_figure():
     errors = list(np.linspace(-300, -150, 20)) + list(np.linspace(-150, 0, 20)) + [0] * 20
-    ck0, ck16, time, value = acquisition(errors, 10)
-    result = lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+    taps, time, value = acquisition(errors, 10)
+    result = lock.analyse(taps, time, value, 0.0, PERIOD, 0.6)
     assert result.lock_cycles == lock.FALSE_LOCK_CYCLES
 
 
 def test_lock_never_aligned_fails():
-    errors = list(np.linspace(-300, -100, 40))
-    ck0, ck16, time, value = acquisition(errors, 10)
+    errors = list(np.linspace(-300, -100, 40)) + [25] * 20
+    taps, time, value = acquisition(errors, 10)
+    result = lock.analyse(taps, time, value, 0.0, PERIOD, 0.6)
+    assert result.lock_cycles == lock.NO_LOCK_CYCLES
+    assert result.delay_periods == pytest.approx(1 + 25e-12 / PERIOD)
+    assert result.overshoot_ps == pytest.approx(25)
+
+
+def test_lock_pin_never_high_fails():
+    errors = list(np.linspace(-300, 0, 20)) + [0] * 20
+    taps, time, value = acquisition(errors, 100)
+    assert lock.analyse(taps, time, value, 0.0, PERIOD, 0.6).lock_cycles == lock.NO_LOCK_CYCLES
+
+
+def test_lock_without_edges_fails():
+    taps, time, value = acquisition([0] * 10, 5)
     with pytest.raises(MeasurementError):
-        lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6)
+        lock.analyse([taps[0], taps[1], taps[2][:0]], time, value, 0.0, PERIOD, 0.6)
 
 
 def test_overshoot_sign_follows_start():
     errors = list(np.linspace(200, 10, 20)) + [-15, -6, 0] + [0] * 20
-    ck0, ck16, time, value = acquisition(errors, 40)
-    assert lock.analyse(ck0, ck16, time, value, 0.0, PERIOD, 0.6).overshoot_ps == pytest.approx(15)
+    taps, time, value = acquisition(errors, 40)
+    assert lock.analyse(taps, time, value, 0.0, PERIOD, 0.6).overshoot_ps == pytest.approx(15)
 
 
 def test_mean_power_known_current():
