@@ -47,7 +47,8 @@ xmn12d sn12c t12 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ 120 ps term
 * pull-ups and keepers
 xmpu1 pb1 pu_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 $ recovers the node within the 240 ps before its next term
 xmpu2 pb2 pu_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 $ as pb1
-xmpu3 nb1 pu_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 $ as pb1
+xmpu3 nb1 pu_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 $ weaker, a slow rise widens the 60 ps dip of ck1 ck2'
+xmpu5 nb1 c8 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ restores the pull-up while ck8 ck10' ends, off through ck1 ck2'
 xmpu4 nb2 pu_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 $ as pb1
 xmk1 pb1 vss vdd vdd sg13_lv_pmos w=0.3u l=1u $ idle level only
 xmk2 pb2 vss vdd vdd sg13_lv_pmos w=0.3u l=1u $ idle level only

@@ -1,26 +1,30 @@
 .subckt predriver own1_b own2_b other1_b other2_b pol_q out vdd vss
 
 * polarity select
-xmsp sel_b pol_q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 24 um of pass-gate gate, settled before the window at ss_hot
-xmsn sel_b pol_q vss vss sg13_lv_nmos w=1.5u l=0.13u $ 12 um of pass-gate gate
+xmsp sel_b pol_q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 24 um of enable and pass-gate gate, settled before the window
+xmsn sel_b pol_q vss vss sg13_lv_nmos w=1.5u l=0.13u $ 24 um of enable and pass-gate gate
 
-* pass gates on the combiner nodes, own branch while pol_q is high
+* position 1, clocked-inverter mux on the node, own branch while pol_q is high
+* position 1 carries the 60 ps end lobes (ck1 ck2', ck14 ck15'), which a pass gate in front of the first gate filtered away
+xmo1pe o1p sel_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ stacked, threshold near 0.65 V
+xmo1pd p1 own1_b o1p vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ stacked, threshold near 0.65 V
+xmo1nd p1 own1_b o1n vss sg13_lv_nmos w=3u l=0.13u ng=2 $ stacked, threshold near 0.65 V
+xmo1ne o1n pol_q vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ stacked, threshold near 0.65 V
+xmx1pe x1p pol_q vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ as the own branch
+xmx1pd p1 other1_b x1p vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ as the own branch
+xmx1nd p1 other1_b x1n vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as the own branch
+xmx1ne x1n sel_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as the own branch
+
+* position 2 through pass gates, own node while pol_q is high
 * selecting here lets each predriver drive one bank of one output (about 200 fF) instead of both banks of both
-xmt1n own1_b pol_q m1 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ about 300 ohm into the first gate
-xmt1p own1_b sel_b m1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ about 300 ohm into the first gate
-xmt2n own2_b pol_q m2 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m1
-xmt2p own2_b sel_b m2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m1
-xmt3n other1_b sel_b m1 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m1
-xmt3p other1_b pol_q m1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m1
-xmt4n other2_b sel_b m2 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m1
-xmt4p other2_b pol_q m2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m1
-
-* first gates, one inverter per node position (5 um, about 8 fF)
-* position 1 always carries an end lobe (ck1 ck2' or ck14 ck15'), so its threshold is set higher to catch the 60 ps dip
-xmn1a p1 m1 vss vss sg13_lv_nmos w=1u l=0.13u $ threshold near 0.65 V
-xmp1a p1 m1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ threshold near 0.65 V
+xmt2n own2_b pol_q m2 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ about 300 ohm into the first gate
+xmt2p own2_b sel_b m2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ about 300 ohm into the first gate
+xmt4n other2_b sel_b m2 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m2
+xmt4p other2_b pol_q m2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m2
 xmn1b p2 m2 vss vss sg13_lv_nmos w=1.5u l=0.13u $ threshold near 0.55 V
 xmp1b p2 m2 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 $ threshold near 0.55 V
+
+* second gates
 xmn2a q1 p1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ fanout 2
 xmp2a q1 p1 vdd vdd sg13_lv_pmos w=6.5u l=0.13u ng=2 $ fanout 2
 xmn2b q2 p2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as q1

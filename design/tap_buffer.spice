@@ -1,7 +1,7 @@
 .subckt tap_buffer in gate_b eck tck vdd vss
 
 * input inverter
-xip in_b in vdd vdd sg13_lv_pmos w=1.3u l=0.13u $ 1.9 um of gate against 12.7 um of stage input, 0.15
+xip in_b in vdd vdd sg13_lv_pmos w=1.3u l=0.13u $ 1.9 um of gate against 14.7 um of stage input, 0.13
 xin in_b in vss vss sg13_lv_nmos w=0.6u l=0.13u $ same ratio as the stage inverter
 
 * clock copy
