@@ -18,7 +18,7 @@ rarm arm_source arm 50
 vpreset preset_source 0 0
 rpreset preset_source preset 50
 
-xdll ref en arm preset ibias gate_b vctrl ckin tck0 tck1 tck8 tck14 tck16
+xdll ref en arm preset ibias gate_b vctrl ckin tck0 tck1 tck8 tck13 tck16
 + t1 t2 t4 t6 t8 t10 t12 t14 c2 c4 c6 c8 c10 c12 c14 c15 vdd 0 dll
 
 .ic v(vctrl)={vstart}

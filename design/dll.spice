@@ -1,4 +1,4 @@
-.subckt dll ref en arm preset ibias gate_b vctrl ckin tck0 tck1 tck8 tck14 tck16 t1 t2 t4 t6 t8 t10 t12 t14 c2 c4 c6 c8 c10 c12 c14 c15 vdd vss
+.subckt dll ref en arm preset ibias gate_b vctrl ckin tck0 tck1 tck8 tck13 tck16 t1 t2 t4 t6 t8 t10 t12 t14 c2 c4 c6 c8 c10 c12 c14 c15 vdd vss
 
 * line and its control
 xreceiver ref en lin_p lin_n vdd vss ref_receiver
@@ -30,8 +30,8 @@ xbuf_p9 p9 vdd ep9 kp9 vdd vss tap_buffer
 xbuf_p10 p10 gate_b t10 kp10 vdd vss tap_buffer
 xbuf_p11 p11 vdd ep11 kp11 vdd vss tap_buffer
 xbuf_p12 p12 gate_b t12 kp12 vdd vss tap_buffer
-xbuf_p13 p13 vdd ep13 kp13 vdd vss tap_buffer
-xbuf_p14 p14 gate_b t14 tck14 vdd vss tap_buffer
+xbuf_p13 p13 vdd ep13 tck13 vdd vss tap_buffer
+xbuf_p14 p14 gate_b t14 kp14 vdd vss tap_buffer
 xbuf_p15 p15 vdd ep15 kp15 vdd vss tap_buffer
 xbuf_p16 p16 vdd ep16 tck16 vdd vss tap_buffer
 
@@ -161,7 +161,7 @@ xdummy_tck0_p vdd tck0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u $ pfd and divider hav
 xdummy_tck1_n vss tck1 vss vss sg13_lv_nmos w=2.1u l=0.13u $ late sampler has 1.8 um
 xdummy_tck1_p vdd tck1 vdd vdd sg13_lv_pmos w=2.1u l=0.13u $ late sampler has 1.8 um
 xdummy_tck8_n vss tck8 vss vss sg13_lv_nmos w=0.3u l=0.13u $ pfd, harmonic data and fire window have 5.7 um
-xdummy_tck14_p vdd tck14 vdd vdd sg13_lv_pmos w=1u l=0.13u $ fire window gate latch has 5 um of nmos
+xdummy_tck13_p vdd tck13 vdd vdd sg13_lv_pmos w=1u l=0.13u $ fire window gate latch has 5 um of nmos
 xdummy_ckin_n vss ckin vss vss sg13_lv_nmos w=1.2u l=0.13u $ early and harmonic clocks have 3.6 um
 xdummy_ckin_p vdd ckin vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ early and harmonic clocks have 3.6 um
 
@@ -188,8 +188,8 @@ xdummy_kp11_n vss kp11 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xdummy_kp11_p vdd kp11 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xdummy_kp12_n vss kp12 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xdummy_kp12_p vdd kp12 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xdummy_kp13_n vss kp13 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xdummy_kp13_p vdd kp13 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xdummy_kp14_n vss kp14 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xdummy_kp14_p vdd kp14 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xdummy_kp15_n vss kp15 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xdummy_kp15_p vdd kp15 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xdummy_kn0_n vss kn0 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
@@ -232,7 +232,7 @@ cwire_ckin ckin vss 4f
 cwire_tck0 tck0 vss 4f
 cwire_tck1 tck1 vss 4f
 cwire_tck8 tck8 vss 4f
-cwire_tck14 tck14 vss 4f
+cwire_tck13 tck13 vss 4f
 cwire_tck16 tck16 vss 4f
 cwire_kin_n kin_n vss 4f
 cwire_kp2 kp2 vss 4f
@@ -245,7 +245,7 @@ cwire_kp9 kp9 vss 4f
 cwire_kp10 kp10 vss 4f
 cwire_kp11 kp11 vss 4f
 cwire_kp12 kp12 vss 4f
-cwire_kp13 kp13 vss 4f
+cwire_kp14 kp14 vss 4f
 cwire_kp15 kp15 vss 4f
 cwire_kn0 kn0 vss 4f
 cwire_kn1 kn1 vss 4f

@@ -1,4 +1,4 @@
-.subckt fire_window ck8 ck14 ck16 trig pol range_hi en gate_b pu_b pol_q range_q vdd vss
+.subckt fire_window ck8 ck13 ck16 trig pol range_hi en gate_b pu_b pol_q range_q vdd vss
 
 * static master-slave flop, cleared to 0 while clr is high
 * 1 um input gates, because with 0.3 um the master settled near mid-rail at ss_hot and took a cycle to resolve
@@ -26,7 +26,7 @@ xmt4p sf clk s vdd sg13_lv_pmos w=0.15u l=0.13u
 .ends
 
 * window latch
-* trig_q is steady through the whole high phase of ck14, so ck14 sets or resets the latch directly
+* trig_q is steady through the whole high phase of ck13, so ck13 sets or resets the latch directly
 * through nmos stacks and no master latch or inverted clock is needed
 * gate_b is pulled up from gn and down from g, each one stage after its stack, to keep the window edges early
 * the close must land between ck15 and the next ck1 with eight ec copy gates on gate_b, so g follows gn
@@ -59,7 +59,7 @@ xclr en clr vdd vss fire_window_inv
 xclrb clr clr_b vdd vss fire_window_inv
 
 * local clocks
-* ck14 and ck16 clock their flops directly, so the window edges lose no buffer delay
+* ck13 and ck16 clock their flops directly, so the window edges lose no buffer delay
 xk8i ck8 k8b vdd vss fire_window_inv wn=1u wp=2u
 xk8 k8b k8 vdd vss fire_window_inv wn=1.5u wp=3u
 xk16i ck16 k16b vdd vss fire_window_inv wn=0.4u wp=0.8u
@@ -90,13 +90,17 @@ xmrg2n rngq_i arm_b rng_d vss sg13_lv_nmos w=1u l=0.13u
 xmrg2p rngq_i arm rng_d vdd sg13_lv_pmos w=1u l=0.13u
 xfrng rng_d k8 k8b clr clr_b rngq_i vdd vss fire_window_flop
 
-xpolo1 polq_i polq_b vdd vss fire_window_inv
-xpolo2 polq_b pol_q vdd vss fire_window_inv wn=1u wp=2u
-xrngo1 rngq_i rngq_b vdd vss fire_window_inv
-xrngo2 rngq_b range_q vdd vss fire_window_inv wn=1u wp=2u
+* pol_q and range_q drive about 110 um of pass-gate, mux and segment gates and must settle
+* before the window opens, so their drivers are tapered up from the flop
+xpolo1 polq_i polq_b vdd vss fire_window_inv wn=1u wp=2u
+xpolo2 polq_b pol_q vdd vss fire_window_inv wn=5u wp=10u
+xrngo1 rngq_i rngq_b vdd vss fire_window_inv wn=1u wp=2u
+xrngo2 rngq_b range_q vdd vss fire_window_inv wn=5u wp=10u
 
-* window, clocked at ck14
-xfgate trig_q ck14 clr gate_b gate_q vdd vss fire_window_gate
+* window, clocked at ck13
+* the clock copy and the latch take about 240 ps, so the window is clocked one tap early to
+* open between ck15 and the next ck1 as the ec gates see them
+xfgate trig_q ck13 clr gate_b gate_q vdd vss fire_window_gate
 xgated gate_b gate_qd vdd vss fire_window_inv wn=0.5u wp=1u
 
 * pull-ups, on from the window latch and held to the ck16 edge that follows the window

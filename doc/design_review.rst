@@ -46,7 +46,7 @@ First review of the plan
      - A three-inverter predriver put 13 to 44 fF of gate on P_b and N_b,
        against a 40 fF node budget.
      - Five tapered inverters, the first gate at most 8 fF.
-     - Not covered yet. The first gate on each combiner node is 5 um (about 8 fF), but the node load is over the 40 fF budget, and the check belongs to the extracted edge combiner, which is not drawn yet (pending).
+     - Not covered yet. The predriver is now a polarity mux, an inverter, a NAND merge and two inverters per output, with a first gate of about 8 fF, but each combiner node carries 60 to 65 fF against the 40 fF budget, and the check belongs to the extracted edge combiner, which is not drawn yet (pending).
    * - R5
      - high
      - A disable left the loop armed and vctrl floating, so a re-enable could
@@ -80,20 +80,20 @@ First review of the plan
        full control, so the line could not reach one period.
      - Light tap-buffer inputs and keepers, wide starve devices, and the
        loaded stage delay at ss_hot is the first sizing entry.
-     - ``make sizing`` prints ``stage_delay_full_ss_hot_ps`` first. The first cut gives 63.5 ps against 50 ps, and the taps rows at ss_hot stand in ``signoff/pending``.
+     - ``make sizing`` prints ``stage_delay_full_ss_hot_ps`` first (``sizing/tables.txt``). The first cut gave 63.5 ps and now gives 52.6 ps against the 50 ps budget, and the taps bench locks at ss_hot.
    * - R10
      - high
      - The ripple budget used the open-loop sensitivity, while the loop
        high-passes a 50 MHz square disturbance by up to 1.95.
      - The replica current rises with vdd and the loop gain is held to 0.06 to
        0.15.
-     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``).0
+     - ``ripple_shift`` at every corner, and the taps bench prints ``vdd_sensitivity_ps_per_mv``. The first cut misses both, with 48.4 ps and 0.80 ps/mV at tt (pending).
    * - R11
      - medium
      - With full control at the delay budget, vctrl at lock sat near vdd and
        the pump lost its headroom.
      - delay_control reaches full current near vctrl = 0.75 V.
-     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``).1
+     - The taps bench prints ``vctrl_lock_v`` (0.52 V at tt), and ``cp_loop`` measures the buffer at 0.6 V (``cp_buffer_stability``).
 
 Second review of the plan
 -------------------------
@@ -116,7 +116,7 @@ Second review of the plan
      - The samplers are clocked by ``ckin``, the line input through its own
        tap buffer, and the chip bench reports a lock time of 999 cycles if
        lock is ever high while ck16 is more than 90 ps from ck0.
-     - Fixed in ``dll`` (``ckin`` through its own tap buffer) and in the chip bench post script. A window sweep at tt put the lock window at about -0.6 to +1.5 taps, with no margin on the late side (open, see the design notes).
+     - Fixed in ``dll`` (``ckin`` through its own tap buffer) and in the chip bench post script. A window sweep at tt put the late edge of the lock window at about 1.5 taps, and a longer data device in the late sampler moved it in by about 18 ps.
    * - S2
      - high
      - A trigger just before a disable left the gate and the pull-ups on, so

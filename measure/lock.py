@@ -11,6 +11,7 @@ FALSE_LOCK_PS = 90.0
 FALSE_LOCK_CYCLES = 999
 NO_LOCK_CYCLES = 999
 SETTLED_CYCLES = 8
+START_CYCLES = 8
 
 
 @dataclass
@@ -68,8 +69,12 @@ def analyse(tap_edges, lock_time, lock_value, release, period, threshold, stop=N
     if false_lock:
         cycles = FALSE_LOCK_CYCLES
 
-    start_sign = np.sign(errors_ps[0])
-    crossed = np.nonzero(np.sign(errors_ps) != start_sign)[0]
+    # the median of the first cycles, because a line that starts from a
+    # stalled bias passes its first edges late whatever the start-up error
+    start_sign = np.sign(np.median(errors_ps[:START_CYCLES]))
+    crossed = np.nonzero(np.sign(errors_ps) == -start_sign)[0]
+    started = np.nonzero(np.sign(errors_ps) == start_sign)[0]
+    crossed = crossed[crossed > started[0]] if started.size else crossed[:0]
     overshoot = 0.0
     if start_sign != 0 and crossed.size:
         overshoot = max(0.0, float(np.max(-start_sign * errors_ps[crossed[0]:])))

@@ -121,6 +121,12 @@ def test_lock_without_edges_fails():
         lock.analyse([taps[0], taps[1], taps[2][:0]], time, value, 0.0, PERIOD, 0.6)
 
 
+def test_overshoot_ignores_a_stalled_first_edge():
+    errors = [390, 91] + list(np.linspace(-300, -10, 20)) + [55, 20, -37, 0] + [0] * 20
+    taps, time, value = acquisition(errors, 60)
+    assert lock.analyse(taps, time, value, 0.0, PERIOD, 0.6).overshoot_ps == pytest.approx(55)
+
+
 def test_overshoot_sign_follows_start():
     errors = list(np.linspace(200, 10, 20)) + [-15, -6, 0] + [0] * 20
     taps, time, value = acquisition(errors, 40)
