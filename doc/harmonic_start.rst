@@ -20,9 +20,8 @@ runs to 75 ns. It takes about 20 minutes of CPU time.
 Recorded result
 ---------------
 
-The result below comes from the schematic at tt (run folder
-``runs/loop/harmonic_tt2``, the same deck and netlists as the first-cut
-commit).
+The result below comes from the schematic at tt (``make harmonic``, run
+folder ``runs/harmonic``). HARMONIC_RUN
 
 .. list-table::
    :header-rows: 1
