@@ -49,7 +49,46 @@ d_cosim (Icarus) inside `design/controller.spice`.
 
 ## Results
 
-RESULTS_TABLE
+The first cut does not meet the specification yet. The figures below come
+from the schematic with estimated wire loads (no block is drawn yet), from the
+runs named in the last column. The chip run at tt was made on the netlist
+before the last three changes (fire window clocked from ck13, stronger pol_q
+and range_q drivers, pump diode trimmed to 9.4 um), so it shows their cause
+and not their effect. Rows marked "in CI" come from `make test` in a clean
+clone of this landing's parent; the chip runs of that CI run had not finished
+when this table was written. Every limit that is missed or not yet shown at
+every corner stands in `signoff/pending`.
+
+| figure | limit | value | corner | run |
+|---|---|---|---|---|
+| lobes, worst of four pulses (function_typical) | exactly 8 | 5 | tt | chip bench, `signoff sim` |
+| lobes, pulse path alone | exactly 8 | 8 (all four pulses) | tt | pulse-path bench, `scripts/run_deck.sh` |
+| lock time (lock_cycles) | at most 150 cycles | 999: lock pin at 75 cycles, line 14 to 17 ps off | tt | chip bench |
+| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 0.983 | tt | chip bench |
+| overshoot (loop_stability) | at most 12 ps | 55 ps | tt | chip bench |
+| -10 dB bandwidth | at least 1.0 GHz | 3.18 GHz | tt | chip bench |
+| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 3.35 and 3.99 GHz | tt | chip bench |
+| 120 ps lobe, high range | at least 0.9 V | 1.04 V | tt | chip bench |
+| range ratio | 0.40 to 0.60 | 0.64 to 0.67 | tt | chip bench |
+| net area | at most 5 % | 51 % | tt | chip bench |
+| power at 104.2 MHz, high range | at most 9 mW | 7.57 mW (7.17 mW of transistors and a 0.4 mW estimate for the controller) | tt | chip bench |
+| disabled current | at most 20 uA | 0.06 uA | tt | idle bench, `signoff sim` |
+| tap intervals, nominal | 48 to 72 ps | 57.1 to 61.4 ps | tt | taps bench, `signoff run` in CI |
+| tap intervals, six mismatch samples | 48 to 72 ps | 54.1 to 64.6 ps | tt | taps bench, `signoff run` in CI |
+| tap intervals, nominal and six samples | 48 to 72 ps | 58.9 to 68.7 ps | ss_hot | taps bench, `signoff run` in CI |
+| tap intervals, nominal and six samples | 48 to 72 ps | 51.5 to 61.8 ps | ff_cold | taps bench, `signoff run` in CI |
+| tap intervals, nominal and six samples | 48 to 72 ps | 69.4 to 83.1 ps (loop at its rail) | ss_cold | taps bench, `signoff run` in CI |
+| vctrl at lock | 0.35 to 0.80 V (plan) | 0.51 V | tt | taps bench, `signoff run` in CI |
+| open-loop vdd sensitivity of ck15 | at most 0.2 ps/mV (plan) | 0.79 ps/mV | tt | taps bench, `signoff run` in CI |
+| ripple shift of ck15 | at most 15 ps | 48.4 ps (before the pump change) | tt | ripple bench, `scripts/run_deck.sh` |
+| buffer phase margin | at least 60 degrees | 78.9 to 84.8 degrees | all four | cp_loop bench, `signoff run` in CI |
+| loaded stage at full control | at most 50 ps (plan) | 52.6 ps | ss_hot | `make sizing` |
+| output after a cancelled trigger | at most 0.05 V | 58 nV | tt | fire_disable bench, `signoff sim` |
+
+![Pulses and spectra of the chip bench at tt, schematic](doc/pulse_tt.png)
+
+The plot shows the chip run at tt from the table above, in which only the
+last five lobes of each pulse leave the bridge.
 
 ## Set-up
 
@@ -59,7 +98,7 @@ make test     # what CI runs: unit tests, the controller build, then signoff run
 ```
 
 `make sizing` writes the gm/ID and stage-delay tables at the four corners to
-`build/sizing/tables.txt`, and `make harmonic` runs the start near twice the
+`sizing/tables.txt` (committed with its generator), and `make harmonic` runs the start near twice the
 period that is described in `doc/harmonic_start.rst`.
 
 ## Tools
