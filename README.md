@@ -72,7 +72,7 @@ every corner stands in `signoff/pending`.
 | range ratio | 0.40 to 0.60 | 0.64 to 0.67 | tt | chip bench |
 | net area | at most 5 % | 51 % | tt | chip bench |
 | power at 104.2 MHz, high range | at most 9 mW | 7.57 mW (7.17 mW of transistors and a 0.4 mW estimate for the controller) | tt | chip bench |
-| disabled current | at most 20 uA | 0.06 uA | tt | idle bench, `signoff sim` |
+| disabled current | at most 20 uA | 0.06 uA | tt | idle bench, `signoff run` in CI |
 | tap intervals, nominal | 48 to 72 ps | 57.1 to 61.4 ps | tt | taps bench, `signoff run` in CI |
 | tap intervals, six mismatch samples | 48 to 72 ps | 54.1 to 64.6 ps | tt | taps bench, `signoff run` in CI |
 | tap intervals, nominal and six samples | 48 to 72 ps | 58.9 to 68.7 ps | ss_hot | taps bench, `signoff run` in CI |
@@ -80,7 +80,7 @@ every corner stands in `signoff/pending`.
 | tap intervals, nominal and six samples | 48 to 72 ps | 69.4 to 83.1 ps (loop at its rail) | ss_cold | taps bench, `signoff run` in CI |
 | vctrl at lock | 0.35 to 0.80 V (plan) | 0.51 V | tt | taps bench, `signoff run` in CI |
 | open-loop vdd sensitivity of ck15 | at most 0.2 ps/mV (plan) | 0.79 ps/mV | tt | taps bench, `signoff run` in CI |
-| ripple shift of ck15 | at most 15 ps | 48.4 ps (before the pump change) | tt | ripple bench, `scripts/run_deck.sh` |
+| ripple shift of ck15 | at most 15 ps | 48.5, 56.5 and 71.9 ps | tt, ss_hot, ss_cold | ripple bench, `signoff run` in CI |
 | buffer phase margin | at least 60 degrees | 78.9 to 84.8 degrees | all four | cp_loop bench, `signoff run` in CI |
 | loaded stage at full control | at most 50 ps (plan) | 52.6 ps | ss_hot | `make sizing` |
 | output after a cancelled trigger | at most 0.05 V | 58 nV | tt | fire_disable bench, `signoff sim` |
