@@ -51,27 +51,24 @@ d_cosim (Icarus) inside `design/controller.spice`.
 
 The first cut does not meet the specification yet. The figures below come
 from the schematic with estimated wire loads (no block is drawn yet), from the
-runs named in the last column. The chip run at tt was made on the netlist
-before the last three changes (fire window clocked from ck13, stronger pol_q
-and range_q drivers, pump diode trimmed to 9.4 um), so it shows their cause
-and not their effect. Rows marked "in CI" come from `make test` in a clean
-clone of this landing's parent; the chip runs of that CI run had not finished
-when this table was written. Every limit that is missed or not yet shown at
+runs named in the last column. Rows marked "in CI" come from `make test` in a clean
+clone of this landing's netlists; the chip run at ff_cold and the fault run
+had not finished when this table was written. Every limit that is missed or not yet shown at
 every corner stands in `signoff/pending`.
 
 | figure | limit | value | corner | run |
 |---|---|---|---|---|
-| lobes, worst of four pulses (function_typical) | exactly 8 | 5 | tt | chip bench, `signoff sim` |
+| lobes, worst of four pulses (function_typical) | exactly 8 | 5 | tt | chip bench, `signoff run` in CI |
 | lobes, pulse path alone | exactly 8 | 8 (all four pulses) | tt | pulse-path bench, `scripts/run_deck.sh` |
-| lock time (lock_cycles) | at most 150 cycles | 999: lock pin at 75 cycles, line 14 to 17 ps off | tt | chip bench |
-| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 0.983 | tt | chip bench |
-| overshoot (loop_stability) | at most 12 ps | 55 ps | tt | chip bench |
-| -10 dB bandwidth | at least 1.0 GHz | 3.18 GHz | tt | chip bench |
-| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 3.35 and 3.99 GHz | tt | chip bench |
-| 120 ps lobe, high range | at least 0.9 V | 1.04 V | tt | chip bench |
-| range ratio | 0.40 to 0.60 | 0.64 to 0.67 | tt | chip bench |
-| net area | at most 5 % | 51 % | tt | chip bench |
-| power at 104.2 MHz, high range | at most 9 mW | 7.57 mW (7.17 mW of transistors and a 0.4 mW estimate for the controller) | tt | chip bench |
+| lock time (lock_cycles) | at most 150 cycles | 87.7 cycles (999 at ss_hot and ss_cold) | tt | chip bench, `signoff run` in CI |
+| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 1.000 (1.043 at ss_hot, 1.062 at ss_cold) | tt | chip bench, `signoff run` in CI |
+| overshoot (loop_stability) | at most 12 ps | 68.6 ps | tt | chip bench, `signoff run` in CI |
+| -10 dB bandwidth | at least 1.0 GHz | 2.69 GHz | tt | chip bench, `signoff run` in CI |
+| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 3.82 and 4.02 GHz | tt | chip bench, `signoff run` in CI |
+| 120 ps lobe, high range | at least 0.9 V | 1.13 V | tt | chip bench, `signoff run` in CI |
+| range ratio | 0.40 to 0.60 | 0.61 to 0.64 | tt | chip bench, `signoff run` in CI |
+| net area | at most 5 % | 78 % | tt | chip bench, `signoff run` in CI |
+| power at 104.2 MHz, high range | at most 9 mW | 7.69 mW (7.29 mW of transistors and a 0.4 mW estimate for the controller) | tt | chip bench, `signoff run` in CI |
 | disabled current | at most 20 uA | 0.06 uA | tt | idle bench, `signoff run` in CI |
 | tap intervals, nominal | 48 to 72 ps | 57.1 to 61.4 ps | tt | taps bench, `signoff run` in CI |
 | tap intervals, six mismatch samples | 48 to 72 ps | 54.1 to 64.6 ps | tt | taps bench, `signoff run` in CI |
@@ -87,8 +84,9 @@ every corner stands in `signoff/pending`.
 
 ![Pulses and spectra of the chip bench at tt, schematic](doc/pulse_tt.png)
 
-The plot shows the chip run at tt from the table above, in which only the
-last five lobes of each pulse leave the bridge.
+The plot shows an earlier chip run at tt (before the window was clocked from
+ck13 and the pump was trimmed), in which, as in the CI run, only five lobes of
+each pulse leave the bridge.
 
 ## Set-up
 
