@@ -7,7 +7,7 @@ xbuffer vctrl dummy dummy en nbias pbias vdd vss charge_pump_buffer
 
 * pmos mirror reference
 xref pbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ two units of the bias diode, 40 uA
-xpdiode pbias pbias vdd vdd sg13_lv_pmos w=9.4u l=0.5u ng=4 $ 17 % wider than the source, trims the static phase error at tt
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=9.4u l=0.5u ng=4 $ 17 % wider than the source; taps bench at tt gave 955.4 ps with 9.2u and 979.9 ps with 10.4u, so 9.4u trims the static phase error at tt only
 xpoff pbias en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds the pmos mirror off while disabled
 
 * up source and steering
