@@ -23,17 +23,21 @@ ren en_source en 50
 vrst rst_source 0 {vdd}
 rrst rst_source rst_n 50
 
-* user logic, launched 100 ps after the ref edges of cycles 120, 130, 140 and 150
-vtrig trig_source 0 pwl(0 0 115.8n 0 115.84n {vdd} 116.76n {vdd} 116.8n 0
-+ 125.4n 0 125.44n {vdd} 126.36n {vdd} 126.4n 0
-+ 135.0n 0 135.04n {vdd} 135.96n {vdd} 136.0n 0
-+ 144.6n 0 144.64n {vdd} 145.56n {vdd} 145.6n 0)
+* user logic, launched 100 ps after the ref edges, high for one cycle before each fire cycle
+* the first pulse stays alone in the ten cycles that power is averaged over, the other three follow
+* two cycles apart, and pol and range_hi move in the window cycle of the pulse before
+.param fire1=64 fire2=72 fire3=74 fire4=76
+.func launch(cycle) {0.6n + cycle*960p}
+vtrig trig_source 0 pwl(0 0
++ {launch(fire1-1)} 0 {launch(fire1-1)+40p} {vdd} {launch(fire1)} {vdd} {launch(fire1)+40p} 0
++ {launch(fire2-1)} 0 {launch(fire2-1)+40p} {vdd} {launch(fire2)} {vdd} {launch(fire2)+40p} 0
++ {launch(fire3-1)} 0 {launch(fire3-1)+40p} {vdd} {launch(fire3)} {vdd} {launch(fire3)+40p} 0
++ {launch(fire4-1)} 0 {launch(fire4-1)+40p} {vdd} {launch(fire4)} {vdd} {launch(fire4)+40p} 0)
 rtrig trig_source trig 50
-
-* pol and range_hi move inside the window cycle of the pulse before
-vpol pol_source 0 pwl(0 {vdd} 116.76n {vdd} 116.8n 0 126.36n 0 126.4n {vdd} 135.96n {vdd} 136.0n 0)
+vpol pol_source 0 pwl(0 {vdd} {launch(fire1)} {vdd} {launch(fire1)+40p} 0
++ {launch(fire2)} 0 {launch(fire2)+40p} {vdd} {launch(fire3)} {vdd} {launch(fire3)+40p} 0)
 rpol pol_source pol 50
-vrange range_source 0 pwl(0 {vdd} 126.36n {vdd} 126.4n 0)
+vrange range_source 0 pwl(0 {vdd} {launch(fire2)} {vdd} {launch(fire2)+40p} 0)
 rrange range_source range_hi 50
 
 * antenna and pads
@@ -47,8 +51,8 @@ clock lock 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(lock) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply)
-tran 2p 147.2n 0 10p
-wrdata chip.txt v(outp) v(outn) v(lock) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply)
+save v(outp) v(outn) v(lock) v(trig) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply)
+tran 2p 75.38n 0 10p
+wrdata chip.txt v(outp) v(outn) v(lock) v(trig) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply)
 .endc
 .end

@@ -1,5 +1,6 @@
 """Figures of the chip bench from chip.txt in the run folder."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,8 +16,18 @@ REF_START = 0.5e-9
 RELEASE = 1.0e-9
 CONTROLLER_MW = 0.4
 
-# (fire cycle, first lobe negative, high range), in the order the bench fires them
-PULSES = [(121, False, True), (131, True, True), (141, False, False), (151, True, False)]
+# (first lobe negative, high range) of fire1 to fire4, whose cycles the deck sets
+KINDS = [(False, True), (True, True), (False, False), (True, False)]
+
+
+def fire_cycles(deck):
+    """fire1 to fire4 from the deck's .param line."""
+    if not deck.is_file():
+        raise MeasurementError(f"missing deck {deck}")
+    found = dict(re.findall(r"\b(fire[1-4])\s*=\s*(\d+)", deck.read_text()))
+    if len(found) != 4:
+        raise MeasurementError(f"{deck}: expected .param fire1 to fire4, found {sorted(found)}")
+    return [int(found[f"fire{k}"]) for k in range(1, 5)]
 
 
 def cycle_start(cycle):
@@ -36,14 +47,14 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     wave = read_wrdata(run / "chip.txt")
-    differential = wave["v(outp)"] - wave["v(outn)"]
+    pulses = [(cycle, *kind) for cycle, kind in zip(fire_cycles(run / "run.sp"), KINDS)]
 
     # lock
     try:
         taps = [edges.crossings(wave.time, wave[f"v(xdut.xdll.p{tap})"], vdd / 2)
                 for tap in (0, 4, 8, 12, 16)]
         result = lock.analyse(taps, wave.time, wave["v(lock)"], RELEASE, PERIOD, vdd / 2,
-                              stop=cycle_start(PULSES[0][0]))
+                              stop=cycle_start(pulses[0][0] - 1))
         show("lock_cycles", result.lock_cycles)
         show("delay_periods", result.delay_periods)
         show("lock_overshoot_ps", result.overshoot_ps)
@@ -57,7 +68,11 @@ def main():
 
     # pulses
     counts, vpp, areas, centres, widths = [], {}, [], [], []
-    for cycle, first_negative, high in PULSES:
+    for cycle, first_negative, high in pulses:
+        # lock sampled in the middle of the trigger cycle
+        lock_at_trigger = np.interp(cycle_start(cycle - 0.5), wave.time, wave["v(lock)"])
+        if lock_at_trigger < vdd / 2:
+            print(f"note: the pulse of cycle {cycle} was triggered while lock was low")
         window = pulse_window(wave, cycle)
         value = window["v(outp)"] - window["v(outn)"]
         label = f"{'hi' if high else 'lo'}_{'neg' if first_negative else 'pos'}"
@@ -80,7 +95,7 @@ def main():
             print(f"note: pulse {label}: {error}")
     
     show("lobes", min(counts))
-    if len(centres) == len(PULSES):
+    if len(centres) == len(pulses):
         show("bw_ghz", min(widths) / 1e9)
         show("fc_min_ghz", min(centres) / 1e9)
         show("fc_max_ghz", max(centres) / 1e9)
@@ -92,12 +107,13 @@ def main():
             show("range_ratio_min", min(ratios))
             show("range_ratio_max", max(ratios))
 
-    # power over ten cycles around each high-range pulse, plus the controller's budget
+    # power over the ten cycles around the first pulse, the only one in them, plus the controller's budget
     try:
         supply = -wave["i(vsupply)"]
-        blocks = [power.mean_power(wave.time, supply, vdd, cycle_start(cycle - 3), 10, PERIOD)
-                  for cycle, _, high in PULSES if high]
-        transistors_mw = 1e3 * float(np.mean(blocks))
+        first = pulses[0][0]
+        if not pulses[0][2] or pulses[1][0] - 1 < first + 7:
+            raise MeasurementError("the first pulse must be high range and alone in its ten cycles")
+        transistors_mw = 1e3 * power.mean_power(wave.time, supply, vdd, cycle_start(first - 3), 10, PERIOD)
         show("power_blocks_mw", transistors_mw)
         print(f"note: power_mw adds the controller's budget of {CONTROLLER_MW} mW, an estimate until the flow reports it")
         show("power_mw", transistors_mw + CONTROLLER_MW)

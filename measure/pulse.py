@@ -7,6 +7,8 @@ from .waveform import MeasurementError, resample
 
 STEP = 0.5e-12
 LOBE_FLOOR = 0.2
+# a tenth of the smallest expected lobe, the low range at a slow corner (about 0.18 V)
+PEAK_FLOOR = 0.02
 
 
 @dataclass
@@ -35,9 +37,22 @@ def _check(time, value):
     return time, value
 
 
+def _check_pulse(time, value):
+    """As _check, and refuses a window with no pulse in it.
+
+    Without the floor, numerical noise of a few microvolts gives lobes,
+    a centre and a net area that could pass a row by chance.
+    """
+    time, value = _check(time, value)
+    largest = float(np.max(np.abs(value)))
+    if largest < PEAK_FLOOR:
+        raise MeasurementError(f"no pulse: largest peak {largest:.3g} V is under the {PEAK_FLOOR} V floor")
+    return time, value
+
+
 def segments(time, value):
     """Pieces between zero crossings, each with its signed peak and area."""
-    time, value = _check(time, value)
+    time, value = _check_pulse(time, value)
     grid, wave = resample(time, value, STEP)
     sign = np.sign(wave)
     sign[sign == 0] = 1
@@ -63,8 +78,6 @@ def lobes(time, value):
     """
     pieces = segments(time, value)
     largest = max(abs(p.peak) for p in pieces)
-    if largest == 0:
-        return []
     kept = [p for p in pieces if abs(p.peak) >= LOBE_FLOOR * largest]
     merged = []
     for piece in kept:
@@ -105,7 +118,7 @@ def peak_to_peak(time, value):
 
 def net_area_pct(time, value):
     """Net area of the pulse as a share of the mean inner-lobe area."""
-    time, value = _check(time, value)
+    time, value = _check_pulse(time, value)
     inner = inner_lobes(lobes(time, value))
     grid, wave = resample(time, value, STEP)
     mean_lobe = np.mean([abs(l.area) for l in inner])
@@ -114,7 +127,7 @@ def net_area_pct(time, value):
 
 def spectrum(time, value, points=1 << 16):
     """Energy spectral density of the window, zero padded."""
-    time, value = _check(time, value)
+    time, value = _check_pulse(time, value)
     grid, wave = resample(time, value, STEP)
     if wave.size > points:
         raise MeasurementError("pulse window longer than the transform")

@@ -91,3 +91,20 @@ def test_garbled_inputs_fail():
         pulse.lobes(time, bad)
     with pytest.raises(MeasurementError):
         pulse.peak_to_peak(time, np.zeros_like(value))
+
+
+def test_microvolt_window_gives_no_figure():
+    time, value = wavelet()
+    quiet = value * 1e-5
+    with pytest.raises(MeasurementError, match="no pulse"):
+        pulse.lobe_count(time, quiet, first_negative=True)
+    with pytest.raises(MeasurementError, match="no pulse"):
+        pulse.band_10db(time, quiet)
+    with pytest.raises(MeasurementError, match="no pulse"):
+        pulse.net_area_pct(time, quiet)
+
+
+def test_small_pulse_above_floor_is_measured():
+    time, value = wavelet(heights=[0.03] * 8)
+    assert pulse.lobe_count(time, value, first_negative=True) == 8
+    assert pulse.peak_to_peak(time, value) == pytest.approx(0.06, abs=0.001)
