@@ -26,8 +26,10 @@ rrst rst_source rst_n 50
 * user logic, launched 100 ps after the ref edges, high for one cycle before each fire cycle
 * the first pulse stays alone in the ten cycles that power is averaged over, the other three follow
 * two cycles apart, and pol and range_hi move in the window cycle of the pulse before
-.param fire1=64 fire2=72 fire3=74 fire4=76
+.param fire1=46 fire2=54 fire3=56 fire4=58
 .func launch(cycle) {0.6n + cycle*960p}
+* stop at the end of the last pulse window
+.csparam tstop={0.5n + (fire4+2)*960p}
 vtrig trig_source 0 pwl(0 0
 + {launch(fire1-1)} 0 {launch(fire1-1)+40p} {vdd} {launch(fire1)} {vdd} {launch(fire1)+40p} 0
 + {launch(fire2-1)} 0 {launch(fire2-1)+40p} {vdd} {launch(fire2)} {vdd} {launch(fire2)+40p} 0
@@ -52,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(lock) v(trig) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply)
-tran 2p 75.38n 0 10p
+tran 2p $&tstop 0 10p
 wrdata chip.txt v(outp) v(outn) v(lock) v(trig) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply)
 .endc
 .end

@@ -24,16 +24,14 @@ ren en_source en 50
 vrstn rstn_source 0 pwl(0 0 2n 0 2.04n {vdd})
 rrstn rstn_source rst_n 50
 
-xdll ref en arm preset ibias gate_b vctrl ckin tck0 tck1 tck8 tck13 tck16
+* the fire window is left out, and fire_early and fire_late at 0 hold every gated ec copy low
+xdll ref en arm preset ibias 0 0 vctrl ckin tck0 tck1 tck2 tck4 tck8 tck10 tck16
 + t1 t2 t4 t6 t8 t10 t12 t14 c2 c4 c6 c8 c10 c12 c14 c15 vdd 0 dll
 xlock ckin tck1 tck8 tck16 early late harmonic vdd 0 lock_detector
 xdivider tck0 en clk_ctl vdd 0 clock_divider
 xctl clk_ctl en rst_n early late harmonic preset arm lock_in vdd 0 controller
 xlock_pin lock_in lock vdd 0 lock_driver
 cpin lock 0 1p
-
-* the fire window is left out, gate_b holds every ec copy low
-vgate gate_b 0 {vdd}
 
 .option method=gear reltol=1e-4
 

@@ -1,4 +1,4 @@
-* weaveedge pulse path bench: fire window, edge combiner, predrivers and h-bridge behind the tap buffers
+* weaveedge pulse path bench: firing flops, gate flops, edge combiner, predrivers and h-bridge behind the tap buffers
 
 .param per=960p tap=60p tstart=0.5n edge=60p
 .option method=gear reltol=1e-4
@@ -28,8 +28,8 @@ vs12 s12 0 pulse(0 {vdd} {tstart+12*tap-edge/2} {edge} {edge} {per/2-edge} {per}
 rs12 s12 r12 1k
 vs14 s14 0 pulse(0 {vdd} {tstart+14*tap-edge/2} {edge} {edge} {per/2-edge} {per})
 rs14 s14 r14 1k
-vs16 s16 0 pulse(0 {vdd} {tstart+16*tap-edge/2} {edge} {edge} {per/2-edge} {per})
-rs16 s16 r16 1k
+vsn1 sn1 0 pulse({vdd} 0 {tstart+1*tap-edge/2} {edge} {edge} {per/2-edge} {per})
+rsn1 sn1 rn1 1k
 vsn2 sn2 0 pulse({vdd} 0 {tstart+2*tap-edge/2} {edge} {edge} {per/2-edge} {per})
 rsn2 sn2 rn2 1k
 vsn4 sn4 0 pulse({vdd} 0 {tstart+4*tap-edge/2} {edge} {edge} {per/2-edge} {per})
@@ -47,16 +47,16 @@ rsn14 sn14 rn14 1k
 vsn15 sn15 0 pulse({vdd} 0 {tstart+15*tap-edge/2} {edge} {edge} {per/2-edge} {per})
 rsn15 sn15 rn15 1k
 
-* tap buffers as in the line, gated ec copies on the first input of every term
-xbt1 r1 gate_b t1 k1 vddb 0 tap_buffer
-xbt2 r2 gate_b t2 k2 vddb 0 tap_buffer
-xbt4 r4 gate_b t4 k4 vddb 0 tap_buffer
-xbt6 r6 gate_b t6 k6 vddb 0 tap_buffer
-xbt10 r10 gate_b t10 k10 vddb 0 tap_buffer
-xbt12 r12 gate_b t12 k12 vddb 0 tap_buffer
-xbt8 r8 gate_b t8 ck8 vddb 0 tap_buffer
-xbt14 r14 gate_b t14 ck14 vddb 0 tap_buffer
-xbt16 r16 vddb e16 ck16 vddb 0 tap_buffer
+* tap buffers as in the line, each gated ec copy with its own gate flop on the complement clock copy
+xbt1 r1 gate_b1 t1 k1 vddb 0 tap_buffer
+xbt2 r2 gate_b2 t2 ck2 vddb 0 tap_buffer
+xbt4 r4 gate_b4 t4 ck4 vddb 0 tap_buffer
+xbt6 r6 gate_b6 t6 k6 vddb 0 tap_buffer
+xbt8 r8 gate_b8 t8 k8 vddb 0 tap_buffer
+xbt10 r10 gate_b10 t10 ck10 vddb 0 tap_buffer
+xbt12 r12 gate_b12 t12 k12 vddb 0 tap_buffer
+xbt14 r14 gate_b14 t14 k14 vddb 0 tap_buffer
+xbc1 rn1 vddb en1 kn1 vddb 0 tap_buffer
 xbc2 rn2 0 c2 kn2 vddb 0 tap_buffer
 xbc4 rn4 0 c4 kn4 vddb 0 tap_buffer
 xbc6 rn6 0 c6 kn6 vddb 0 tap_buffer
@@ -65,13 +65,22 @@ xbc10 rn10 0 c10 kn10 vddb 0 tap_buffer
 xbc12 rn12 0 c12 kn12 vddb 0 tap_buffer
 xbc14 rn14 0 c14 kn14 vddb 0 tap_buffer
 xbc15 rn15 0 c15 kn15 vddb 0 tap_buffer
+xgate1 fire_early kn1 en gate_b1 vddw 0 tap_gate
+xgate2 fire_early kn2 en gate_b2 vddw 0 tap_gate
+xgate4 fire_early kn4 en gate_b4 vddw 0 tap_gate
+xgate6 fire_early kn6 en gate_b6 vddw 0 tap_gate
+xgate8 fire_early kn8 en gate_b8 vddw 0 tap_gate
+xgate10 fire_late kn10 en gate_b10 vddw 0 tap_gate
+xgate12 fire_late kn12 en gate_b12 vddw 0 tap_gate
+xgate14 fire_late kn14 en gate_b14 vddw 0 tap_gate
 
-* controls, launched 100 ps after a cycle start
-* triggers in cycles 1, 5, 9 and 13 fire cycles 2, 6, 10 and 14 (pol 1 high, pol 0 high, pol 1 low, pol 0 low)
-* pol or range_hi changes inside every window cycle and must wait for the next trigger
-vtrig trig_s 0 pwl(0 0 {tstart+1*per+80p} 0 {tstart+1*per+120p} {vdd} {tstart+2*per+80p} {vdd} {tstart+2*per+120p} 0 {tstart+5*per+80p} 0 {tstart+5*per+120p} {vdd} {tstart+6*per+80p} {vdd} {tstart+6*per+120p} 0 {tstart+9*per+80p} 0 {tstart+9*per+120p} {vdd} {tstart+10*per+80p} {vdd} {tstart+10*per+120p} 0 {tstart+13*per+80p} 0 {tstart+13*per+120p} {vdd} {tstart+14*per+80p} {vdd} {tstart+14*per+120p} 0)
-vpol pol_s 0 pwl(0 {vdd} {tstart+2*per+80p} {vdd} {tstart+2*per+120p} 0 {tstart+6*per+80p} 0 {tstart+6*per+120p} {vdd} {tstart+10*per+80p} {vdd} {tstart+10*per+120p} 0 {tstart+14*per+80p} 0 {tstart+14*per+120p} {vdd})
-vrange range_s 0 pwl(0 {vdd} {tstart+6*per+80p} {vdd} {tstart+6*per+120p} 0 {tstart+14*per+80p} 0 {tstart+14*per+120p} {vdd})
+* controls, launched 100 ps before the tap 0 edge
+* triggers in cycles 1, 3, 5 and 7 fire cycles 2, 4, 6 and 8 (pol 1 high, pol 0 high, pol 1 low, pol 0 low)
+* pol and range_hi change inside every firing cycle and must wait for the next trigger
+vtrig trig_s 0 pwl(0 0 {tstart+1*per-120p} 0 {tstart+1*per-80p} {vdd} {tstart+2*per-120p} {vdd} {tstart+2*per-80p} 0 {tstart+3*per-120p} 0 {tstart+3*per-80p} {vdd} {tstart+4*per-120p} {vdd} {tstart+4*per-80p} 0
++ {tstart+5*per-120p} 0 {tstart+5*per-80p} {vdd} {tstart+6*per-120p} {vdd} {tstart+6*per-80p} 0 {tstart+7*per-120p} 0 {tstart+7*per-80p} {vdd} {tstart+8*per-120p} {vdd} {tstart+8*per-80p} 0)
+vpol pol_s 0 pwl(0 {vdd} {tstart+2*per-120p} {vdd} {tstart+2*per-80p} 0 {tstart+4*per-120p} 0 {tstart+4*per-80p} {vdd} {tstart+6*per-120p} {vdd} {tstart+6*per-80p} 0 {tstart+8*per-120p} 0 {tstart+8*per-80p} {vdd})
+vrange range_s 0 pwl(0 {vdd} {tstart+4*per-120p} {vdd} {tstart+4*per-80p} 0 {tstart+8*per-120p} 0 {tstart+8*per-80p} {vdd})
 ven en_s 0 pwl(0 0 0.2n 0 0.24n {vdd})
 rtrig trig_s trig 50
 rpol pol_s pol 50
@@ -79,7 +88,7 @@ rrange range_s range_hi 50
 ren en_s en 50
 
 * pulse path
-xfw ck8 ck14 ck16 trig pol range_hi en gate_b pu_b pol_q range_q vddw 0 fire_window
+xfw ck2 ck4 ck10 trig pol range_hi en fire_early fire_late pu_b pol_q range_q vddw 0 fire_window
 xec t1 t2 t4 t6 t8 t10 t12 t14 c2 c4 c6 c8 c10 c12 c14 c15 pu_b pb1 pb2 nb1 nb2 vdde 0 edge_combiner
 xprep pb2 pb1 nb1 nb2 pol_q dp vddp 0 predriver
 xpren nb1 nb2 pb2 pb1 pol_q dn vddp 0 predriver
@@ -94,13 +103,13 @@ cpadn outn 0 150f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(gate_b) v(pu_b) v(pb1) v(pb2) v(nb1) v(nb2) v(dp) v(dn) v(t1) v(t14) v(c15) v(c2) v(t2) v(c4) v(ck14) v(ck16) v(pol_q) v(range_q) i(vwin) i(vec) i(vpre) i(vbrg)
-tran 1p 15.3n 0 2p
+save v(outp) v(outn) v(pb1) v(pb2) v(nb1) v(nb2) v(dp) v(dn) v(t1) v(t14) v(c2) v(c15) v(gate_b1) v(gate_b14) v(kn1) v(ck4) v(fire_early) v(fire_late) v(pu_b) v(pol_q) v(range_q) i(vwin) i(vec) i(vpre) i(vbrg)
+tran 1p 9.5n 0 2p
 let vd = v(outp)-v(outn)
 let iwin = -i(vwin)
 let iec = -i(vec)
 let ipre = -i(vpre)
 let ibrg = -i(vbrg)
-wrdata pulse_path.txt vd v(gate_b) v(pu_b) v(pb1) v(pb2) v(nb1) v(nb2) v(dp) v(dn) v(t1) v(t14) v(c15) v(c2) v(t2) v(c4) v(ck14) v(ck16) v(pol_q) v(range_q) iwin iec ipre ibrg
+wrdata pulse_path.txt vd v(pb1) v(pb2) v(nb1) v(nb2) v(dp) v(dn) v(t1) v(t14) v(c2) v(c15) v(gate_b1) v(gate_b14) v(kn1) v(ck4) v(fire_early) v(fire_late) v(pu_b) v(pol_q) v(range_q) iwin iec ipre ibrg
 .endc
 .end

@@ -5,24 +5,26 @@ xep en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 xen en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
 
 * control branch
+* the branch runs at a quarter of the starve current, because at 1:12 the diodes and about 3 pF of
+* starve gates put 10 ns of lag into the loop and the lock rang for 40 cycles
 * the fixed leg sets the delay at low vctrl and keeps the loop's delay slope gentle at lock
-xfixed vcp nbias vss vss sg13_lv_nmos w=6u l=1u ng=3 $ three units of the bias diode, 60 uA
-xdiode vcp vcp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ three 2u fingers against the 72u starve device, ratio 1:12
-xinput vcp vctrl source vss sg13_lv_nmos w=4u l=0.13u ng=2 $ degeneration dominates, small vgs spread
-xrs source sw vss rppd w=0.5u l=8u $ full-control current for the ss_hot reach
-xsw sw en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ under 20 mV at the full vctrl current
+xfixed vcp nbias vss vss sg13_lv_nmos w=18u l=1u ng=9 $ nine units of the bias diode, 180 uA
+xdiode vcp vcp vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 $ 1:4 against the 72u starve device, for a vcp pole near 2 ns
+xinput vcp vctrl source vss sg13_lv_nmos w=12u l=0.13u ng=6 $ degeneration dominates, small vgs spread
+xrs source sw vss rppd w=1.5u l=8u $ full-control current for the ss_hot reach, three times the 1:12 branch
+xsw sw en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ under 20 mV at the full vctrl current
 
 * supply compensation
 * at a fixed starve bias the stage gets faster as vdd rises, about 0.85 ps/mV on ck15 at tt.
 * this leg feeds the diode node from vdd with its gate on nbias, so the diode current falls as
 * vdd rises and cancels most of that once settled near the tt lock point. it settles with
 * the starve gate load on vcp over several ns, so it does not correct a fast supply step
-xsub vcp nbias limit vdd sg13_lv_pmos w=5u l=1u $ slope from the vdd sensitivity at lock, long for a steady vt
-xlimit limit vcp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ caps the leg at 4/3 of the diode current, so the line never stalls at ff_cold
+xsub vcp nbias limit vdd sg13_lv_pmos w=15u l=1u ng=3 $ slope from the vdd sensitivity at lock, long for a steady vt
+xlimit limit vcp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 $ caps the leg at 4/3 of the diode current, so the line never stalls at ff_cold
 
 * replica starve pair, so the nmos starve current copies the pmos one
-xrsp vcn vcp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ same as the diode
-xrsn vcn vcn vss vss sg13_lv_nmos w=3.33u l=0.13u ng=2 $ 1:12 against the 40u starve device
+xrsp vcn vcp vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 $ same as the diode
+xrsn vcn vcn vss vss sg13_lv_nmos w=10u l=0.13u ng=4 $ 1:4 against the 40u starve device
 
 * off state
 xoffp vcp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ pulls vcp to vdd while disabled

@@ -1,7 +1,26 @@
-.subckt fire_window ck8 ck13 ck16 trig pol range_hi en gate_b pu_b pol_q range_q vdd vss
+.subckt fire_window ck2 ck4 ck10 trig pol range_hi en fire_early fire_late pu_b pol_q range_q vdd vss
+
+* tspc flop, cleared to 0 while clr is high whatever the clock level
+* the stage 3 glitch at a rising clock is harmless here, because every reader of these
+* outputs samples at least 300 ps away from the clock edge and the pull-ups only cost power
+.subckt fire_window_tspc d clk clr q vdd vss
+xd1p d1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xd1n x d vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xe1n y x e1 vss sg13_lv_nmos w=1u l=0.13u
+xe2n e1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u
+xq1p q_b y vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ output inverter and the qb wire
+xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u
+xq2n q1 y vss vss sg13_lv_nmos w=1.5u l=0.13u
+xop q q_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ five gate flops, one tspc and the pull-up nor over about 150 um of metal2 (40 fF)
+xon q q_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+.ends
 
 * static master-slave flop, cleared to 0 while clr is high
-* 1 um input gates, because with 0.3 um the master settled near mid-rail at ss_hot and took a cycle to resolve
+* it has no clock glitch, which would otherwise flip the polarity inside a pulse at ck4
 .subckt fire_window_flop d clk clkb clr clr_b q vdd vss
 xmt1n d clkb a vss sg13_lv_nmos w=1u l=0.13u
 xmt1p d clk a vdd sg13_lv_pmos w=1u l=0.13u
@@ -25,94 +44,69 @@ xmt4n sf clkb s vss sg13_lv_nmos w=0.15u l=0.13u
 xmt4p sf clk s vdd sg13_lv_pmos w=0.15u l=0.13u
 .ends
 
-* window latch
-* trig_q is steady through the whole high phase of ck13, so ck13 sets or resets the latch directly
-* through nmos stacks and no master latch or inverted clock is needed
-* gate_b is pulled up from gn and down from g, each one stage after its stack, to keep the window edges early
-* the close must land between ck15 and the next ck1 with eight ec copy gates on gate_b, so g follows gn
-* through a 2 um pmos and gq drops fast, to keep xmbn from fighting xmbp
-.subckt fire_window_gate d clk clr gate_b gq vdd vss
-xmdb db d vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmdn db d vss vss sg13_lv_nmos w=1u l=0.13u
-xmsa g clk sg vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmsb sg d vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmra gn clk rg vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmrb rg db vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmgp g gn vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmgn g gn vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmhp gn g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmhn gn g vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmclr gn clr vss vss sg13_lv_nmos w=1u l=0.13u
-xmqp gq g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xmqn gq g vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xmbp gate_b gn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-xmbn gate_b gq vss vss sg13_lv_nmos w=10u l=0.13u ng=4
-.ends
-
 .subckt fire_window_inv a y vdd vss wn=0.3u wp=0.6u
 xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends
 
 * clear from en
-xclr en clr vdd vss fire_window_inv
+xclr en clr vdd vss fire_window_inv wn=0.5u wp=1u
 xclrb clr clr_b vdd vss fire_window_inv
 
-* local clocks
-* ck13 and ck16 clock their flops directly, so the window edges lose no buffer delay
-xk8i ck8 k8b vdd vss fire_window_inv wn=1u wp=2u
-xk8 k8b k8 vdd vss fire_window_inv wn=1.5u wp=3u
-xk16i ck16 k16b vdd vss fire_window_inv wn=0.4u wp=0.8u
+* trigger, ignored in the cycle after an accepted one
+* fire_late blocks it rather than fire_early, because fire_late is steady for 360 ps
+* either side of ck4 while fire_early moves just after it
+xtrigb trig trig_b vdd vss fire_window_inv wn=0.5u wp=1u
+xmarp1 arm_m trig_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmarp2 arm fire_late arm_m vdd sg13_lv_pmos w=2u l=0.13u
+xmarn1 arm trig_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmarn2 arm fire_late vss vss sg13_lv_nmos w=0.5u l=0.13u
+xarmb arm arm_b vdd vss fire_window_inv wn=0.5u wp=1u
 
-* trigger, ignored while the window is open
-* arm drives the four mux gates, arm_b and the trigger flop, and must settle in the 350 ps before ck8 at ss_hot, so the nor is 4 um
-xtrigb trig trig_b vdd vss fire_window_inv wn=1u wp=2u
-xmarp1 arm_m trig_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmarp2 arm gate_qd arm_m vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmarn1 arm trig_b vss vss sg13_lv_nmos w=1u l=0.13u
-xmarn2 arm gate_qd vss vss sg13_lv_nmos w=1u l=0.13u
-xarmb arm arm_b vdd vss fire_window_inv wn=1u wp=2u
-xftrig arm k8 k8b clr clr_b trig_q vdd vss fire_window_flop
+* firing flops
+* trig at ck4, then retimed at ck10, and at ck2 of the firing cycle for the pull-up tail
+xfearly arm ck4 clr fire_early vdd vss fire_window_tspc
+xflate fire_early ck10 clr fire_late vdd vss fire_window_tspc
+xftail fire_late ck2 clr fire_tail vdd vss fire_window_tspc
 
-* polarity and range, loaded only with a trigger
+* pull-ups, on from fire_early in the trigger cycle to ck2 after the firing cycle
+xmpup1 pu_m1 fire_early vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpup2 pu_m2 fire_late pu_m1 vdd sg13_lv_pmos w=2u l=0.13u
+xmpup3 pu_or_b fire_tail pu_m2 vdd sg13_lv_pmos w=2u l=0.13u
+xmpun1 pu_or_b fire_early vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpun2 pu_or_b fire_late vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpun3 pu_or_b fire_tail vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpu1 pu_or_b pu_en vdd vss fire_window_inv wn=1u wp=2u
+xpu2 pu_en pu_b vdd vss fire_window_inv wn=4u wp=8u
+
+* polarity and range, loaded at ck4 only with an accepted trigger
+xk4i ck4 k4b vdd vss fire_window_inv wn=0.5u wp=1u
+xk4 k4b k4 vdd vss fire_window_inv wn=1u wp=2u
 xpolb pol pol_bi vdd vss fire_window_inv
 xpoli pol_bi pol_i vdd vss fire_window_inv
 xmpl1n pol_i arm pol_d vss sg13_lv_nmos w=1u l=0.13u
 xmpl1p pol_i arm_b pol_d vdd sg13_lv_pmos w=1u l=0.13u
 xmpl2n polq_i arm_b pol_d vss sg13_lv_nmos w=1u l=0.13u
 xmpl2p polq_i arm pol_d vdd sg13_lv_pmos w=1u l=0.13u
-xfpol pol_d k8 k8b clr clr_b polq_i vdd vss fire_window_flop
+xfpol pol_d k4 k4b clr clr_b polq_i vdd vss fire_window_flop
 xrngb range_hi rng_bi vdd vss fire_window_inv
 xrngi rng_bi rng_i vdd vss fire_window_inv
 xmrg1n rng_i arm rng_d vss sg13_lv_nmos w=1u l=0.13u
 xmrg1p rng_i arm_b rng_d vdd sg13_lv_pmos w=1u l=0.13u
 xmrg2n rngq_i arm_b rng_d vss sg13_lv_nmos w=1u l=0.13u
 xmrg2p rngq_i arm rng_d vdd sg13_lv_pmos w=1u l=0.13u
-xfrng rng_d k8 k8b clr clr_b rngq_i vdd vss fire_window_flop
+xfrng rng_d k4 k4b clr clr_b rngq_i vdd vss fire_window_flop
+xpolo1 polq_i polq_b vdd vss fire_window_inv wn=0.5u wp=1u
+xpolo2 polq_b pol_q vdd vss fire_window_inv wn=2u wp=4u
+xrngo1 rngq_i rngq_b vdd vss fire_window_inv wn=0.5u wp=1u
+xrngo2 rngq_b range_q vdd vss fire_window_inv wn=1u wp=2u
 
-* pol_q and range_q drive about 110 um of pass-gate, mux and segment gates and must settle
-* before the window opens, so their drivers are tapered up from the flop
-xpolo1 polq_i polq_b vdd vss fire_window_inv wn=1u wp=2u
-xpolo2 polq_b pol_q vdd vss fire_window_inv wn=5u wp=10u
-xrngo1 rngq_i rngq_b vdd vss fire_window_inv wn=1u wp=2u
-xrngo2 rngq_b range_q vdd vss fire_window_inv wn=5u wp=10u
-
-* window, clocked at ck13
-* the clock copy and the latch take about 240 ps, so the window is clocked one tap early to
-* open between ck15 and the next ck1 as the ec gates see them
-xfgate trig_q ck13 clr gate_b gate_q vdd vss fire_window_gate
-xgated gate_b gate_qd vdd vss fire_window_inv wn=0.5u wp=1u
-
-* pull-ups, on from the window latch and held to the ck16 edge that follows the window
-* the flop samples trig_q rather than the window, because the window closes close to ck16
-* and a close after ck16 would keep the pull-ups on for a whole further cycle
-xfpu trig_q ck16 k16b clr clr_b pu_q vdd vss fire_window_flop
-xmpup1 pu_m gate_q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xmpup2 pu_b pu_q pu_m vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xmpun1 pu_b gate_q vss vss sg13_lv_nmos w=1u l=0.13u
-xmpun2 pu_b pu_q vss vss sg13_lv_nmos w=1u l=0.13u
-
-* wiring to the tap buffers and the edge combiner, about 150 um and 60 um of metal2
-cwg gate_b vss 30f
+* wiring
+* fire_early and fire_late run along the tap buffers, about 150 um of metal2 each
+* pu_b runs about 60 um to the combiner, pol_q and range_q about 60 um to the predrivers and bridge
+cwe fire_early vss 30f
+cwl fire_late vss 30f
 cwp pu_b vss 12f
-.ends
+cwq pol_q vss 12f
+cwr range_q vss 12f
+.ends fire_window

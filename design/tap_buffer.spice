@@ -10,13 +10,44 @@ xcn tck in_b vss vss sg13_lv_nmos w=1.2u l=0.13u $ up to 10 um of flop gate (ck1
 
 * ec copy, held low while gate_b is high
 * the gate sits right after the input inverter, where gate_b meets the tap edge one stage in,
-* and the two inverters after it only restore the edge for the combiner load
+* and the two inverters after it only restore the edge for the combiner load.
+* a term conducts from a rising p-rail copy to a falling n-rail copy, and in the line the n rail
+* falls about 12 ps before the p rail rises at tt, which narrowed every term and lost the 60 ps
+* lobes. the weak nor pull-down makes a falling copy 36 ps slower than a rising one at tt
+* (23 ps at ff_cold, 56 ps at ss_cold), so every term window is that much wider than its taps
 xgp1 gmid gate_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ nor2, two-high stack
 xgp2 e1 in_b gmid vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ nor2, two-high stack
-xgn1 e1 in_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor2
+xgn1 e1 in_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ nor2, weak for the term windows above
 xgn2 e1 gate_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor2
 xmp e1_b e1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 $ fanout about 3
 xmn e1_b e1 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 $ fanout about 3
 xop eck e1_b vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ two 10u stack gates (26 fF) and 4 fF, 25 to 33 ps edges at tt
 xon eck e1_b vss vss sg13_lv_nmos w=5.2u l=0.13u ng=2 $ two 10u stack gates (26 fF) and 4 fF, 25 to 33 ps edges at tt
 .ends tap_buffer
+
+.subckt tap_gate fire clk en gate_b vdd vss
+
+* clear from en
+xclrp clr en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xclrn clr en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* tspc flop, clocked when the tap falls, so gate_b only moves while the ec copy is held low by its tap
+xd1p d1 fire vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xd1n x fire vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xe1n y x e1 vss sg13_lv_nmos w=1u l=0.13u
+xe2n e1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds y low, and so q low, whatever the clock level
+xq1p q_b y vdd vdd sg13_lv_pmos w=1u l=0.13u
+xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u
+xq2n q1 y vss vss sg13_lv_nmos w=1u l=0.13u
+
+* output, 2.9 um of gating nor and 2 fF of local wire
+xo1p q q_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xo1n q q_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xo2p gate_b q vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xo2n gate_b q vss vss sg13_lv_nmos w=0.6u l=0.13u
+cwire gate_b vss 2f $ 10 um of metal2 to the tap buffer beside it
+.ends tap_gate

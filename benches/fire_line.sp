@@ -1,0 +1,67 @@
+* weaveedge fire line bench: the pulse path behind the real delay line, held open loop at a fixed vctrl
+
+.include "$ROOT/design/dll.spice"
+.param vctl=0.515
+
+vsupply vdd 0 {vdd}
+* bias current from its own supply, so vsupply carries the macro alone
+vbias_supply vbias 0 {vdd}
+ibias vbias ibias 20u
+* the source saturates against its own rail while the macro opens the pin
+dclamp ibias vbias bench_clamp
+.model bench_clamp d(is=1e-15 n=1)
+vref ref_source 0 pulse(0 {vdd} 0.5n 40p 40p 440p 960p)
+rref ref_source ref 50
+* en high from the start, so the operating point holds the line running
+ven en_source 0 {vdd}
+ren en_source en 50
+
+* loop held open, the pump disarmed and vctrl set through 1 kohm where ck16 meets the next ck0
+varm arm_source 0 0
+rarm arm_source arm 50
+vpreset preset_source 0 0
+rpreset preset_source preset 50
+vctl_source vctl_node 0 {vctl}
+rctl vctl_node vctrl 1k
+
+* user logic, launched 100 ps after the ref edges of cycles 3, 5, 7 and 9, which fire cycles 4, 6, 8 and 10
+* (pol 1 high, pol 0 high, pol 1 low, pol 0 low); pol and range_hi move inside each firing cycle
+vtrig trig_source 0 pwl(0 0 3.480n 0 3.520n {vdd} 4.440n {vdd} 4.480n 0
++ 5.400n 0 5.440n {vdd} 6.360n {vdd} 6.400n 0
++ 7.320n 0 7.360n {vdd} 8.280n {vdd} 8.320n 0
++ 9.240n 0 9.280n {vdd} 10.200n {vdd} 10.240n 0)
+vpol pol_source 0 pwl(0 {vdd} 4.440n {vdd} 4.480n 0 6.360n 0 6.400n {vdd} 8.280n {vdd} 8.320n 0)
+vrange range_source 0 pwl(0 {vdd} 6.360n {vdd} 6.400n 0)
+rtrig trig_source trig 50
+rpol pol_source pol 50
+rrange range_source range_hi 50
+
+xdll ref en arm preset ibias fire_early fire_late vctrl ckin tck0 tck1 tck2 tck4 tck8 tck10 tck16
++ t1 t2 t4 t6 t8 t10 t12 t14 c2 c4 c6 c8 c10 c12 c14 c15 vdd 0 dll
+xlock ckin tck1 tck8 tck16 early late harmonic vdd 0 lock_detector
+xdivider tck0 en clk_ctl vdd 0 clock_divider
+xwindow tck2 tck4 tck10 trig pol range_hi en fire_early fire_late pu_b pol_q range_q vdd 0 fire_window
+xcombiner t1 t2 t4 t6 t8 t10 t12 t14 c2 c4 c6 c8 c10 c12 c14 c15 pu_b pb1 pb2 nb1 nb2 vdd 0 edge_combiner
+xpredriver_p pb2 pb1 nb1 nb2 pol_q dp vdd 0 predriver
+xpredriver_n nb1 nb2 pb2 pb1 pol_q dn vdd 0 predriver
+xbridge dp dn range_q en outp outn vdd 0 hbridge
+
+* antenna and pads
+rload outp outn 100
+cpadp outp 0 150f
+cpadn outn 0 150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2)  v(dp) v(dn)
+tran 2p 12.2n 0 5p
+let vd = v(outp)-v(outn)
+wrdata fire_line.txt vd v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2)  v(dp) v(dn)
+meas tran line_t0 when v(tck0)=0.6 rise=8
+meas tran line_t16 when v(tck16)=0.6 rise=8
+let line_delay_ps = (line_t16 - line_t0)/1p
+echo "line_delay_ps = $&line_delay_ps"
+.endc
+.end
