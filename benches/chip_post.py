@@ -1,6 +1,5 @@
 """Figures of the chip bench from chip.txt in the run folder."""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import edges, lock, power, pulse  # noqa: E402
+from measure.deck import cycle_params  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 PERIOD = 960e-12
@@ -22,12 +22,9 @@ KINDS = [(False, True), (True, True), (False, False), (True, False)]
 
 def fire_cycles(deck):
     """fire1 to fire4 from the deck's .param line."""
-    if not deck.is_file():
-        raise MeasurementError(f"missing deck {deck}")
-    found = dict(re.findall(r"\b(fire[1-4])\s*=\s*(\d+)", deck.read_text()))
-    if len(found) != 4:
-        raise MeasurementError(f"{deck}: expected .param fire1 to fire4, found {sorted(found)}")
-    return [int(found[f"fire{k}"]) for k in range(1, 5)]
+    names = [f"fire{k}" for k in range(1, 5)]
+    found = cycle_params(deck, names)
+    return [found[name] for name in names]
 
 
 def cycle_start(cycle):

@@ -1,6 +1,5 @@
 """Figure of the ripple bench from ripple.txt in the run folder."""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import edges  # noqa: E402
+from measure.deck import cycle_params  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 PERIOD = 960e-12
@@ -18,21 +18,11 @@ RIPPLE_PERIOD = 20e-9
 TRACKING_PS = 60.0
 
 
-def measure_cycle(deck):
-    """First cycle of the measured ripple period, from the deck's .param line."""
-    if not deck.is_file():
-        raise MeasurementError(f"missing deck {deck}")
-    found = re.findall(r"\bmeasure\s*=\s*(\d+)", deck.read_text())
-    if len(found) != 1:
-        raise MeasurementError(f"{deck}: expected one .param measure, found {len(found)}")
-    return int(found[0])
-
-
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     wave = read_wrdata(run / "ripple.txt")
-    start = FIRST + measure_cycle(run / "run.sp") * PERIOD
+    start = FIRST + cycle_params(run / "run.sp", ["measure"])["measure"] * PERIOD
     stop = start + RIPPLE_PERIOD
 
     taps = [edges.crossings(wave.time, wave[f"v(xdll.p{tap})"], vdd / 2) for tap in (0, 4, 8, 12, 16)]

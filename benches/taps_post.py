@@ -1,6 +1,5 @@
 """Figures of the taps bench from taps.txt in the run folder."""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,20 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import edges, lock  # noqa: E402
+from measure.deck import cycle_params  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 PERIOD = 960e-12
 FIRST = 0.5e-9
-
-
-def measure_cycle(deck):
-    """The cycle whose launched taps are measured, from the deck's .param line."""
-    if not deck.is_file():
-        raise MeasurementError(f"missing deck {deck}")
-    found = re.findall(r"\bmeasure\s*=\s*(\d+)", deck.read_text())
-    if len(found) != 1:
-        raise MeasurementError(f"{deck}: expected one .param measure, found {len(found)}")
-    return int(found[0])
 
 
 def tap_edges_after(wave, vdd, start):
@@ -56,7 +46,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     wave = read_wrdata(run / "taps.txt")
 
-    cycle = measure_cycle(run / "run.sp")
+    cycle = cycle_params(run / "run.sp", ["measure"])["measure"]
     start = FIRST + cycle * PERIOD
     disarm = FIRST + (cycle + 1) * PERIOD + 0.2e-9
 

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan of weaveedge was reviewed twice before and during the first circuit
-work. Each finding below gives the failing case, its severity, the fix that
+work, and the first circuit once after its first landing. Each finding below gives the failing case, its severity, the fix that
 the design carries and the test or run that covers it. Where no test covers a
 finding yet, the entry says so, and the open part stands in ``signoff/pending``.
 
@@ -87,13 +87,13 @@ First review of the plan
        high-passes a 50 MHz square disturbance by up to 1.95.
      - The replica current rises with vdd and the loop gain is held to 0.06 to
        0.15.
-     - ``ripple_shift`` at every corner, and the taps bench prints ``vdd_sensitivity_ps_per_mv``. The first cut misses both, with 48.4 ps and 0.80 ps/mV at tt (pending).
+     - ``ripple_shift`` at every corner, and the taps bench prints ``vdd_sensitivity_ps_per_mv``. The first cut misses both, with 0.62 ps/mV at tt (pending).
    * - R11
      - medium
      - With full control at the delay budget, vctrl at lock sat near vdd and
        the pump lost its headroom.
      - delay_control reaches full current near vctrl = 0.75 V.
-     - The taps bench prints ``vctrl_lock_v`` (0.52 V at tt), and ``cp_loop`` measures the buffer at 0.6 V (``cp_buffer_stability``).
+     - The taps bench prints ``vctrl_lock_v`` (0.52 V at tt), and ``cp_loop`` measures the buffer at 0.6 V (``cp_buffer_stability``). The 1:4 control branch kept the lock point near 0.52 V at tt.
 
 Second review of the plan
 -------------------------
@@ -139,3 +139,71 @@ Second review of the plan
      - ``chip.power_mw`` adds the controller's 0.4 mW budget, stated as an
        estimate until the flow reports the routed controller's power.
      - ``chip.power_mw`` prints the controller estimate as a note.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - high
+     - One gate window, clocked from a single tap through about 240 ps of copy and latch, must open and close in the 120 ps between ck15 and the next ck1 as every gated copy sees it, so the first lobes were cut (5 of 8 at tt).
+     - Every gated EC copy has its own TSPC gate flop, clocked by the n-rail clock copy of its stage. fire_early (trig at ck4) feeds ck1 to ck8, fire_late (retimed at ck10) feeds ck10 to ck14.
+     - ``chip.lobes`` at tt is 8 for all four pulses (``function_typical``). The bench does not print the flop margins yet, and the corners are not closed (pending).
+   * - R13
+     - high
+     - The line has almost no range at either end of its control, 52.6 ps at full control at ss_hot and 62.6 ps at least control at ff_cold.
+     - Not built yet. The fixed starve leg and the stage sizes are unchanged.
+     - Not covered yet (``tap_spacing_*`` at the corners, pending).
+   * - R14
+     - high
+     - The open-loop supply sensitivity of ck15 is 0.79 ps/mV at tt, so the ripple shift is 48.5 ps against 15 ps.
+     - Not built yet. The candidates of the plan are not tabulated.
+     - ``ripple_shift`` and the taps bench's sensitivity print (0.62 ps/mV at tt), both unmet (pending).
+   * - R15
+     - high
+     - The pump's up current is trimmed for tt only, so at ss_hot the static error is about 12 ps and lock never counts.
+     - Not built yet. A replica charge servo was tried and removed (design notes), and the trim was re-centred for the 1:4 control branch at tt.
+     - ``lock_cycles`` and the taps bench's ``static_error_ps`` at the slow corners, unmet (pending).
+   * - R16
+     - medium
+     - The taps and ripple benches started armed at vctrl 0.6 V, so at ss_cold the PFD paired the wrong edges.
+     - Both benches hold preset to cycle 8 and arm as the controller does. The taps bench measures only once the line counts as locked, and the ripple bench only while the line tracks within a tap.
+     - Taps and ripple benches at every corner.
+   * - R17
+     - high
+     - The P and N paths differ node for node, and the net area is 33 to 78 % against 5 %.
+     - Not built yet. Rewrites with identical paths lost the end lobes (design notes), so the first cut's predriver and combiner are kept.
+     - ``net_area`` (67 % at tt, pending).
+   * - R18
+     - medium
+     - The line never reaches twice the period, so the harmonic restart cannot be run on transistors.
+     - The restart belongs to the controller's logic bench, which is not built yet.
+     - Pending (``controller_logic``, ``harmonic_restart``).
+   * - R19
+     - high
+     - Preset holds vctrl at vdd, far above the delay curve's knee, so acquisition alone took about 100 cycles.
+     - The pump adds one icp while one PFD pulse outlasts the other by more than about 235 ps, and the control branch runs at 1:4 to shorten the bias lag.
+     - ``lock_cycles`` is 44.1 at tt (chip bench), and the taps bench locks at cycle 27 at tt. ff_cold overshoots by about 100 ps and the slow corners do not lock (pending).
+   * - R20
+     - medium
+     - fire_early from a static flop at ck4 leaves about 75 ps of setup for the ck1 gate flop at ss_cold.
+     - fire_early comes from a TSPC flop at ck4, with 170 ps of setup at the ck1 gate flop at tt.
+     - Lobes at tt. The margin print and the slow corners are not done (pending).
+   * - R21
+     - high
+     - Both 60 ps end lobes are lost in the chip at tt, because the combiner nodes carry 60 to 65 fF and the predriver shrinks their narrow dips.
+     - The term windows are widened by a falling EC copy 36 ps slower than a rising one at tt, which makes up for the line's rail skew. The dip-width budget is not met (120 ps passed at full swing with a balanced chain).
+     - ``chip.lobes`` at tt. The dip-width print and the corners are not done (pending).
+   * - R22
+     - medium
+     - A window with no pulse gave lobes, a centre and a net area from numerical noise.
+     - The pulse measurements refuse a window whose largest peak is under 0.02 V, so its rows fail as missing.
+     - ``test_microvolt_window_gives_no_figure`` in the measurement tests.

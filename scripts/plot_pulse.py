@@ -12,15 +12,16 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from chip_post import PULSES, pulse_window  # noqa: E402
+from chip_post import KINDS, fire_cycles, pulse_window  # noqa: E402
 from measure import pulse  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 
 def main(run, out):
     wave = read_wrdata(Path(run) / "chip.txt")
+    pulses = [(cycle, *kind) for cycle, kind in zip(fire_cycles(Path(run) / "run.sp"), KINDS)]
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
-    for cycle, first_negative, high in PULSES:
+    for cycle, first_negative, high in pulses:
         window = pulse_window(wave, cycle)
         value = window["v(outp)"] - window["v(outn)"]
         label = f"{'high' if high else 'low'} range, first lobe {'negative' if first_negative else 'positive'}"
