@@ -9,8 +9,8 @@
 .param period=960p tfirst=0.5n measure=31
 .param tarm={tfirst+8*period+0.2n} tdisarm={tfirst+(measure+1)*period+0.2n}
 .param tup={tfirst+(measure+2)*period-0.25n} tdown={tfirst+(measure+3)*period-0.25n}
-* stop after the ck15 edge launched with the down step
-.csparam tstop={tfirst+(measure+3)*period+1.2n}
+* stop after the ck15 edge launched with the down step, which comes 1.1 to 1.2 ns after its ref edge
+.csparam tstop={tfirst+(measure+3)*period+1.6n}
 
 * supply steps of +15 mV and -15 mV, each 250 ps ahead of the ref edge that launches the measured ck15
 vsupply vdd 0 pwl(0 {vdd} {tup} {vdd} {tup+40p} {vdd+0.015} {tdown} {vdd+0.015} {tdown+40p} {vdd-0.015})
