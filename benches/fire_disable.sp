@@ -1,7 +1,6 @@
 * weaveedge fire disable bench: a sampled trigger is cancelled by en, then a normal trigger fires
 
 .param per=960p tap=60p tstart=0.5n edge=60p
-.option method=gear reltol=1e-4
 
 * supplies per block group
 vbench vddb 0 {vdd}
@@ -104,7 +103,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(gate_b1) v(gate_b14) v(pu_b) v(en) v(c15) v(fire_early)
-tran 1p 9.7n 0 2p
+tran 2p 9.7n 0 5p
 let vd = v(outp)-v(outn)
 wrdata fire_disable.txt vd v(gate_b1) v(gate_b14) v(pu_b) v(en) v(c15) v(fire_early)
 

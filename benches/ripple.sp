@@ -6,7 +6,7 @@
 * timing in reference cycles from the first ref edge at 0.5 ns
 * preset through cycle 8, ripple from cycle 20 while the loop still acquires, as logic on the die
 * would disturb it, and the shift taken over the whole ripple period that starts at cycle measure
-.param period=960p tfirst=0.5n measure=30
+.param period=960p tfirst=0.5n measure=28
 .param tarm={tfirst+8*period+0.2n} tripple={tfirst+20*period}
 .csparam tstop={tfirst+measure*period+20.3n}
 

@@ -13,15 +13,16 @@ polarity in one of two amplitude ranges.
 
 ```
  ref ──► ref_receiver ──► delay_line, stages 0 to 16 ──► tap_buffer x36
- en        (en gates it)       ▲ vcn, vcp                 │ clock copies     │ EC copies (gated by gate_b)
+ en        (en gates it)       ▲ vcn, vcp                 │ clock copies     │ EC copies, eight of them gated
+                               │                          │                  │ by their own tap_gate flop
                                │                          ├──► pfd (ck0 against ck16, armed at ck8)
                          delay_control ◄── vctrl ◄── charge_pump ◄── up, dn
                                                           ├──► lock_detector ──► early, late, harmonic
                                                           ├──► clock_divider ──► clk_ctl (ck0 / 2)
- trig, pol, range_hi ──► fire_window (ck8, ck14, ck16)    │        │
-                           │ gate_b, pu_b, pol_q, range_q │   dll_controller (SystemVerilog) ──► preset, arm, lock
-                           ▼                              ▼
-                     edge_combiner (P_b, N_b) ◄── EC copies
+ trig, pol, range_hi ──► fire_window (ck2, ck4, ck10)     │        │
+                           │ fire_early, fire_late ──► tap_gate flops   dll_controller (SystemVerilog) ──► preset, arm, lock
+                           │ pu_b, pol_q, range_q         ▼
+                     edge_combiner (pb1, pb2, nb1, nb2) ◄── EC copies
                            │
                      predriver x2 ──► hbridge ──► outp, outn
  ibias ──► bias ──► charge pump and buffer currents
@@ -49,44 +50,44 @@ d_cosim (Icarus) inside `design/controller.spice`.
 
 ## Results
 
-The first cut does not meet the specification yet. The figures below come
-from the schematic with estimated wire loads (no block is drawn yet), from the
-runs named in the last column. Rows marked "in CI" come from `make test` in a clean
-clone of this landing's netlists; the chip run at ff_cold and the fault run
-had not finished when this table was written. Every limit that is missed or not yet shown at
-every corner stands in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (no
+block is drawn yet) and was printed by `signoff run` in a clean clone of this
+landing, the run that `make test` makes in CI. function_typical, the eight-lobe
+pulse of the whole circuit at tt, is met. Every limit that is missed, or not
+yet shown at every corner, stands in `signoff/pending` with its reason.
 
-| figure | limit | value | corner | run |
-|---|---|---|---|---|
-| lobes, worst of four pulses (function_typical) | exactly 8 | 5 | tt | chip bench, `signoff run` in CI |
-| lobes, pulse path alone | exactly 8 | 8 (all four pulses) | tt | pulse-path bench, `scripts/run_deck.sh` |
-| lock time (lock_cycles) | at most 150 cycles | 87.7 cycles (999 at ss_hot and ss_cold) | tt | chip bench, `signoff run` in CI |
-| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 1.000 (1.043 at ss_hot, 1.062 at ss_cold) | tt | chip bench, `signoff run` in CI |
-| overshoot (loop_stability) | at most 12 ps | 68.6 ps | tt | chip bench, `signoff run` in CI |
-| -10 dB bandwidth | at least 1.0 GHz | 2.69 GHz | tt | chip bench, `signoff run` in CI |
-| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 3.82 and 4.02 GHz | tt | chip bench, `signoff run` in CI |
-| 120 ps lobe, high range | at least 0.9 V | 1.13 V | tt | chip bench, `signoff run` in CI |
-| range ratio | 0.40 to 0.60 | 0.61 to 0.64 | tt | chip bench, `signoff run` in CI |
-| net area | at most 5 % | 78 % | tt | chip bench, `signoff run` in CI |
-| power at 104.2 MHz, high range | at most 9 mW | 7.69 mW (7.29 mW of transistors and a 0.4 mW estimate for the controller) | tt | chip bench, `signoff run` in CI |
-| disabled current | at most 20 uA | 0.06 uA | tt | idle bench, `signoff run` in CI |
-| tap intervals, nominal | 48 to 72 ps | 57.1 to 61.4 ps | tt | taps bench, `signoff run` in CI |
-| tap intervals, six mismatch samples | 48 to 72 ps | 54.1 to 64.6 ps | tt | taps bench, `signoff run` in CI |
-| tap intervals, nominal and six samples | 48 to 72 ps | 58.9 to 68.7 ps | ss_hot | taps bench, `signoff run` in CI |
-| tap intervals, nominal and six samples | 48 to 72 ps | 51.5 to 61.8 ps | ff_cold | taps bench, `signoff run` in CI |
-| tap intervals, nominal and six samples | 48 to 72 ps | 69.4 to 83.1 ps (loop at its rail) | ss_cold | taps bench, `signoff run` in CI |
-| vctrl at lock | 0.35 to 0.80 V (plan) | 0.51 V | tt | taps bench, `signoff run` in CI |
-| open-loop vdd sensitivity of ck15 | at most 0.2 ps/mV (plan) | 0.79 ps/mV | tt | taps bench, `signoff run` in CI |
-| ripple shift of ck15 | at most 15 ps | 48.5, 56.5 and 71.9 ps | tt, ss_hot, ss_cold | ripple bench, `signoff run` in CI |
-| buffer phase margin | at least 60 degrees | 78.9 to 84.8 degrees | all four | cp_loop bench, `signoff run` in CI |
-| loaded stage at full control | at most 50 ps (plan) | 52.6 ps | ss_hot | `make sizing` |
-| output after a cancelled trigger | at most 0.05 V | 58 nV | tt | fire_disable bench, `signoff sim` |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| lobes, worst of four pulses (function_typical, function_corners) | exactly 8 | 8 | 0 | 0 | 8 | chip |
+| lock time from reset release (lock_cycles) | at most 150 cycles | 44.1 | 999 (never within 12 ps) | 999 (never within 12 ps) | 42.0 | chip |
+| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 1.0025 | 1.022 | 1.055 | 0.993 | chip |
+| overshoot of the phase error (loop_stability) | at most 12 ps | 6.9 | 24.9 | 0 | 67.0 | chip |
+| -10 dB bandwidth, worst pulse | at least 1.0 GHz | 1.70 | no pulse | no pulse | 1.69 | chip |
+| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 4.26 and 4.28 | no pulse | no pulse | 4.31 and 4.32 | chip |
+| 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.08 | no pulse | no pulse | 1.81 | chip |
+| range ratio, lowest and highest | 0.40 to 0.60 | 0.595 and 0.595 | no pulse | no pulse | 0.661 and 0.663 | chip |
+| net area | at most 5 % | 67.5 | no pulse | no pulse | 26.3 | chip |
+| power at 104.2 MHz, high range | at most 9 mW | 8.78 (8.38 of transistors and a 0.4 mW controller estimate) | | | | chip |
+| disabled current | at most 20 uA | 0.068 | | | | idle |
+| tap intervals, nominal | 48 to 72 ps | 58.4 to 61.3 | 60.2 to 61.5 | not locked by cycle 31 | not locked by cycle 31 | taps |
+| tap intervals, six mismatch samples | 48 to 72 ps | 56.1 to 64.4 in the 2 samples locked by cycle 31 | 55.2 to 66.2 in the 3 samples locked by cycle 31 | none locked | none locked | taps |
+| vctrl at lock (plan 0.35 to 0.80 V) | | 0.518 V | 0.774 V | | | taps |
+| open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.61 ps/mV | 1.10 ps/mV | | | taps |
+| ripple shift of ck15 | at most 15 ps | 97.4 | 78.2 | no figure (line not tracking) | 46.4 | ripple |
+| buffer phase margin | at least 60 degrees | 80.4 | 84.8 | 83.8 | 78.9 | cp_loop |
+| output after a cancelled trigger | at most 0.05 V | 68 nV | no figure | no figure | 92 nV | fire_disable |
+| pulse after re-enable | at least 0.9 V | 1.45 | no figure | no figure | 1.86 | fire_disable |
+| controller: arm after release, lock after window, restart after harmonic misses | 4, 8 and 2 cycles | 4, 8 and 2 | | | | ctl_cosim |
+
+At ss_hot and ss_cold one lobe leaves the bridge, and the fire_disable bench
+finds no pull-up release there. The loop's static error at the slow corners
+and under mismatch comes from the pump's trim, which holds at tt only. The
+design notes give the cause and the attempts behind each open row.
 
 ![Pulses and spectra of the chip bench at tt, schematic](doc/pulse_tt.png)
 
-The plot shows an earlier chip run at tt (before the window was clocked from
-ck13 and the pump was trimmed), in which, as in the CI run, only five lobes of
-each pulse leave the bridge.
+The plot shows the four pulses of the chip bench at tt (`make pulse`, the same
+netlists as the CI run).
 
 ## Set-up
 
