@@ -80,7 +80,7 @@ First review of the plan
        full control, so the line could not reach one period.
      - Light tap-buffer inputs and keepers, wide starve devices, and the
        loaded stage delay at ss_hot is the first sizing entry.
-     - ``make sizing`` prints ``stage_delay_full_ss_hot_ps`` first (``sizing/tables.txt``). The first cut gave 63.5 ps and now gives 52.6 ps against the 50 ps budget, and the taps bench locks at ss_hot.
+     - ``make sizing`` prints ``stage_delay_full_ss_hot_ps`` first (``sizing/tables.txt``). The first cut gave 63.5 ps, and with the 1:4 control branch and the tap buffer of this landing it gives 53.3 ps against the 50 ps budget. The taps bench locks at ss_hot.
    * - R10
      - high
      - The ripple budget used the open-loop sensitivity, while the loop

@@ -69,20 +69,23 @@ yet shown at every corner, stands in `signoff/pending` with its reason.
 | net area | at most 5 % | 67.5 | no pulse | no pulse | 26.3 | chip |
 | power at 104.2 MHz, high range | at most 9 mW | 8.78 (8.38 of transistors and a 0.4 mW controller estimate) | | | | chip |
 | disabled current | at most 20 uA | 0.068 | | | | idle |
-| tap intervals, nominal | 48 to 72 ps | 58.4 to 61.3 | 60.2 to 61.5 | not locked by cycle 31 | not locked by cycle 31 | taps |
-| tap intervals, six mismatch samples | 48 to 72 ps | 56.1 to 64.4 in the 2 samples locked by cycle 31 | 55.2 to 66.2 in the 3 samples locked by cycle 31 | none locked | none locked | taps |
-| vctrl at lock (plan 0.35 to 0.80 V) | | 0.518 V | 0.774 V | | | taps |
-| open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.61 ps/mV | 1.10 ps/mV | | | taps |
-| ripple shift of ck15 | at most 15 ps | 97.4 | 78.2 | no figure (line not tracking) | 46.4 | ripple |
+| tap intervals, nominal | 48 to 72 ps | 58.2 to 61.4 | 59.9 to 61.2 | not locked by cycle 29 | not locked by cycle 29 | taps |
+| tap intervals, six mismatch samples | 48 to 72 ps | 56.2 to 64.3 in the 3 samples locked by cycle 29 | 54.8 to 65.9 in the 4 samples locked by cycle 29 | none locked | none locked | taps |
+| vctrl at lock (plan 0.35 to 0.80 V) | | 0.514 V | 0.784 V | | | taps |
+| open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.64 ps/mV | 1.10 ps/mV | | | taps |
+| ripple shift of ck15 | at most 15 ps | 97.4 | 86.9 | no figure (line not tracking) | 46.4 | ripple |
+| loaded stage at full control (plan at most 50 ps) | | | 53.3 ps | | | `make sizing` |
 | buffer phase margin | at least 60 degrees | 80.4 | 84.8 | 83.8 | 78.9 | cp_loop |
-| output after a cancelled trigger | at most 0.05 V | 68 nV | no figure | no figure | 92 nV | fire_disable |
-| pulse after re-enable | at least 0.9 V | 1.45 | no figure | no figure | 1.86 | fire_disable |
+| output after a cancelled trigger | at most 0.05 V | 60 nV | no figure | no figure | 79 nV | fire_disable |
+| pulse after re-enable | at least 0.9 V | 1.45 | no figure | no figure | 1.84 | fire_disable |
 | controller: arm after release, lock after window, restart after harmonic misses | 4, 8 and 2 cycles | 4, 8 and 2 | | | | ctl_cosim |
 
 At ss_hot and ss_cold one lobe leaves the bridge, and the fire_disable bench
-finds no pull-up release there. The loop's static error at the slow corners
-and under mismatch comes from the pump's trim, which holds at tt only. The
-design notes give the cause and the attempts behind each open row.
+finds no pull-up release there. At the slow corners the pump's trim, which
+holds at tt only, leaves a static phase error over the 12 ps that counts as
+locked, and some mismatch samples drift for causes not yet traced. The design
+notes give the cause and the attempts behind each open row, and
+`doc/design_review.rst` the state of every review finding.
 
 ![Pulses and spectra of the chip bench at tt, schematic](doc/pulse_tt.png)
 
