@@ -28,26 +28,26 @@ xon eck e1_b vss vss sg13_lv_nmos w=5.2u l=0.13u ng=2 $ two 10u stack gates (26 
 .subckt tap_gate fire clk en gate_b vdd vss
 
 * clear from en
-xclrp clr en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xclrn clr en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclrp clr en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static
+xclrn clr en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static
 
 * tspc flop, clocked when the tap falls, so gate_b only moves while the ec copy is held low by its tap
-xd1p d1 fire vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xd1n x fire vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xe1n y x e1 vss sg13_lv_nmos w=1u l=0.13u
-xe2n e1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+xd1p d1 fire vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage, fire_early and fire_late each feed five flops
+xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
+xd1n x fire vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum data stage
+xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, in series with the clear device
+xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge, small for the clock copy's load
+xe1n y x e1 vss sg13_lv_nmos w=1u l=0.13u $ evaluate, wider for the two-high stack
+xe2n e1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u $ evaluate, small for the clock copy's load
 xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds y low, and so q low, whatever the clock level
-xq1p q_b y vdd vdd sg13_lv_pmos w=1u l=0.13u
-xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u
-xq2n q1 y vss vss sg13_lv_nmos w=1u l=0.13u
+xq1p q_b y vdd vdd sg13_lv_pmos w=1u l=0.13u $ output stage
+xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u $ output stage, small for the clock copy's load
+xq2n q1 y vss vss sg13_lv_nmos w=1u l=0.13u $ output stage
 
-* output, 2.9 um of gating nor and 2 fF of local wire
-xo1p q q_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xo1n q q_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xo2p gate_b q vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xo2n gate_b q vss vss sg13_lv_nmos w=0.6u l=0.13u
+* output
+xo1p q q_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restores the dynamic node
+xo1n q q_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ restores the dynamic node
+xo2p gate_b q vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ 2.9 um of nor gate and 2 fF at fanout 2
+xo2n gate_b q vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2.9 um of nor gate and 2 fF at fanout 2
 cwire gate_b vss 2f $ 10 um of metal2 to the tap buffer beside it
 .ends tap_gate
