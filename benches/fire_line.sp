@@ -16,7 +16,8 @@ rref ref_source ref 50
 ven en_source 0 {vdd}
 ren en_source en 50
 
-* loop held open, the pump disarmed and vctrl set through 1 kohm where ck16 meets the next ck0
+* loop held open, the pump disarmed and vctrl set through 1 kohm to the taps bench's lock voltage at tt,
+* which gives a 970 ps line as the locked loop does
 varm arm_source 0 0
 rarm arm_source arm 50
 vpreset preset_source 0 0

@@ -5,8 +5,8 @@ xep en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 xen en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
 
 * control branch
-* the branch runs at a quarter of the starve current, because at 1:12 the diodes and about 3 pF of
-* starve gates put 10 ns of lag into the loop and the lock rang for 40 cycles
+* the branch runs at a quarter of the starve current, because at 1:12 the diodes settled about 3 pF
+* of starve gates so slowly that the line overshot by 59 ps after acquisition at tt
 * the fixed leg sets the delay at low vctrl and keeps the loop's delay slope gentle at lock
 xfixed vcp nbias vss vss sg13_lv_nmos w=18u l=1u ng=9 $ nine units of the bias diode, 180 uA
 xdiode vcp vcp vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 $ 1:4 against the 72u starve device, for a vcp pole near 2 ns

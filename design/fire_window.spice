@@ -4,19 +4,19 @@
 * the stage 3 glitch at a rising clock is harmless here, because every reader of these
 * outputs samples at least 300 ps away from the clock edge and the pull-ups only cost power
 .subckt fire_window_tspc d clk clr q vdd vss
-xd1p d1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xd1n x d vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xe1n y x e1 vss sg13_lv_nmos w=1u l=0.13u
-xe2n e1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
-xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd1p d1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
+xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
+xd1n x d vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum data stage
+xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, in series with the clear device
+xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge, small for the clock copy's load
+xe1n y x e1 vss sg13_lv_nmos w=1u l=0.13u $ evaluate, wider for the two-high stack
+xe2n e1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u $ evaluate, small for the clock copy's load
+xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds y low while cleared
 xq1p q_b y vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ output inverter and the qb wire
-xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u
-xq2n q1 y vss vss sg13_lv_nmos w=1.5u l=0.13u
+xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u $ output stage, small for the clock copy's load
+xq2n q1 y vss vss sg13_lv_nmos w=1.5u l=0.13u $ output stage, as the pmos
 xop q q_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ five gate flops, one tspc and the pull-up nor over about 150 um of metal2 (40 fF)
-xon q q_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+xon q q_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ half the pmos
 .ends
 
 * static master-slave flop, cleared to 0 while clr is high
@@ -57,10 +57,10 @@ xclrb clr clr_b vdd vss fire_window_inv
 * fire_late blocks it rather than fire_early, because fire_late is steady for 360 ps
 * either side of ck4 while fire_early moves just after it
 xtrigb trig trig_b vdd vss fire_window_inv wn=0.5u wp=1u
-xmarp1 arm_m trig_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmarp2 arm fire_late arm_m vdd sg13_lv_pmos w=2u l=0.13u
-xmarn1 arm trig_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmarn2 arm fire_late vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmarp1 arm_m trig_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ nor2, two-high stack into the trigger flop and two pass gates
+xmarp2 arm fire_late arm_m vdd sg13_lv_pmos w=2u l=0.13u $ nor2, two-high stack
+xmarn1 arm trig_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor2
+xmarn2 arm fire_late vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor2
 xarmb arm arm_b vdd vss fire_window_inv wn=0.5u wp=1u
 
 * firing flops
@@ -70,12 +70,12 @@ xflate fire_early ck10 clr fire_late vdd vss fire_window_tspc
 xftail fire_late ck2 clr fire_tail vdd vss fire_window_tspc
 
 * pull-ups, on from fire_early in the trigger cycle to ck2 after the firing cycle
-xmpup1 pu_m1 fire_early vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmpup2 pu_m2 fire_late pu_m1 vdd sg13_lv_pmos w=2u l=0.13u
-xmpup3 pu_or_b fire_tail pu_m2 vdd sg13_lv_pmos w=2u l=0.13u
-xmpun1 pu_or_b fire_early vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmpun2 pu_or_b fire_late vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmpun3 pu_or_b fire_tail vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpup1 pu_m1 fire_early vdd vdd sg13_lv_pmos w=2u l=0.13u $ nor3, three-high stack, only the pull-up timing rests on it
+xmpup2 pu_m2 fire_late pu_m1 vdd sg13_lv_pmos w=2u l=0.13u $ nor3, three-high stack
+xmpup3 pu_or_b fire_tail pu_m2 vdd sg13_lv_pmos w=2u l=0.13u $ nor3, three-high stack
+xmpun1 pu_or_b fire_early vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor3
+xmpun2 pu_or_b fire_late vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor3
+xmpun3 pu_or_b fire_tail vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor3
 xpu1 pu_or_b pu_en vdd vss fire_window_inv wn=1u wp=2u
 xpu2 pu_en pu_b vdd vss fire_window_inv wn=4u wp=8u
 
