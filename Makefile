@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/weaveedge.toml
 
-.PHONY: test unit rtl signoff pulse sizing harmonic clean
+.PHONY: test unit rtl layout signoff pulse sizing harmonic crossings clean
 
 test: unit rtl signoff
 
@@ -14,9 +14,15 @@ build/rtl/dll_controller: rtl/dll_controller.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-signoff: rtl
+layout: build/layout/edge_combiner.gds
+
+build/layout/edge_combiner.gds: layout/edge_combiner.py
+	$(PYTHON) layout/edge_combiner.py
+
+signoff: rtl layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/edge_combiner.toml
 	signoff run $(CONFIG)
 
 pulse: rtl
@@ -28,6 +34,9 @@ sizing:
 
 harmonic: rtl
 	scripts/run_deck.sh benches/harmonic_start.sp tt runs/harmonic
+
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build runs

@@ -54,10 +54,4 @@ xmk1 pb1 vss vdd vdd sg13_lv_pmos w=0.3u l=1u $ idle level only
 xmk2 pb2 vss vdd vdd sg13_lv_pmos w=0.3u l=1u $ idle level only
 xmk3 nb1 vss vdd vdd sg13_lv_pmos w=0.3u l=1u $ idle level only
 xmk4 nb2 vss vdd vdd sg13_lv_pmos w=0.3u l=1u $ idle level only
-
-* wiring, about 25 um of metal2 per node at 0.2 fF/um
-cw1 pb1 vss 5f
-cw2 pb2 vss 5f
-cw3 nb1 vss 5f
-cw4 nb2 vss 5f
 .ends

@@ -37,6 +37,15 @@ def header(corner, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def case_header(process, vdd, temp, res="typ", cap="typ", mismatch=False, seed=1):
+    """The same lines for a point that is not one of the sign-off corners."""
+    for value, known in ((process, PROCESS_MOS), (res, RES), (cap, CAP)):
+        if value not in known:
+            raise ValueError(f"unknown model corner {value}; known: {', '.join(known)}")
+    corner = {"process": process, "vdd": vdd, "temp": temp, "res": res, "cap": cap}
+    return header(corner, mismatch, seed)
+
+
 def main(argv):
     if len(argv) < 2:
         sys.exit("usage: corner_header.py CORNER [--mismatch] [--seed N]")
