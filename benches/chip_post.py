@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import edges, lock, power, pulse  # noqa: E402
+from measure.margins import flop_margins  # noqa: E402
 from measure.deck import cycle_params  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
@@ -15,6 +16,16 @@ PERIOD = 960e-12
 REF_START = 0.5e-9
 RELEASE = 1.0e-9
 CONTROLLER_MW = 0.4
+
+# firing flops and gate flops as (name, clock, data)
+FLOPS = [
+    ("fire_early", "v(xdut.tck4)", "v(xdut.xwindow.arm)"),
+    ("fire_late", "v(xdut.tck10)", "v(xdut.fire_early)"),
+    ("fire_tail", "v(xdut.tck2)", "v(xdut.fire_late)"),
+    ("pol_q", "v(xdut.xwindow.k4)", "v(xdut.xwindow.pol_d)"),
+    ("range_q", "v(xdut.xwindow.k4)", "v(xdut.xwindow.rng_d)"),
+] + [(f"gate{k}", f"v(xdut.xdll.xgate_{k}.clkd)", "v(xdut.fire_early)") for k in (1, 2, 4, 6, 8)] + [
+    (f"gate{k}", f"v(xdut.xdll.xgate_{k}.clkd)", "v(xdut.fire_late)") for k in (10, 12, 14)]
 
 # (first lobe negative, high range) of fire1 to fire4, whose cycles the deck sets
 KINDS = [(False, True), (True, True), (False, False), (True, False)]
@@ -103,6 +114,24 @@ def main():
             ratios = [vpp[(False, n)] / vpp[(True, n)] for n in (False, True)]
             show("range_ratio_min", min(ratios))
             show("range_ratio_max", max(ratios))
+
+    # setup and hold of the firing path, over the data edges from the first trigger cycle on
+    try:
+        start = cycle_start(pulses[0][0] - 1.5)
+        worst = {}
+        for name, clock, data in FLOPS:
+            keep = wave.time >= start
+            clocks = edges.crossings(wave.time[keep], wave[clock][keep], vdd / 2)
+            moves = np.concatenate([edges.crossings(wave.time[keep], wave[data][keep], vdd / 2, rising)
+                                    for rising in (True, False)])
+            worst[name] = flop_margins(clocks, moves, PERIOD)
+        setup_name = min(worst, key=lambda name: worst[name][0])
+        hold_name = min(worst, key=lambda name: worst[name][1])
+        show("firing_setup_min_ps", worst[setup_name][0] * 1e12)
+        show("firing_hold_min_ps", worst[hold_name][1] * 1e12)
+        print(f"note: smallest setup at {setup_name}, smallest hold at {hold_name}, against a 100 ps budget")
+    except (MeasurementError, KeyError) as error:
+        print(f"note: no setup and hold figures: {error}")
 
     # power over the ten cycles around the first pulse, the only one in them, plus the controller's budget
     try:

@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(gate_b1) v(gate_b14) v(pu_b) v(en) v(c15) v(fire_early)
-tran 2p 9.7n 0 5p
+tran 2p 10.2n 0 5p
 let vd = v(outp)-v(outn)
 wrdata fire_disable.txt vd v(gate_b1) v(gate_b14) v(pu_b) v(en) v(c15) v(fire_early)
 
@@ -38,14 +38,14 @@ echo "cancel_pullup_min_v = $&cancel_pu_min"
 echo "cancel_gate_min_v = $&cancel_gate_min"
 
 * control trigger, firing cycle 8
-meas tran control_max max vd from=8.2n to=9.7n
-meas tran control_min min vd from=8.2n to=9.7n
+meas tran control_max max vd from=8.2n to=10.2n
+meas tran control_min min vd from=8.2n to=10.2n
 let control_vpp_v = control_max - control_min
 echo "control_vpp_v = $&control_vpp_v"
 
 * pull-up hold past ck15 of the firing cycle
-meas tran last_term when v(c15)=0.6 fall=1 from=8.6n to=9.7n
-meas tran pullup_off when v(pu_b)=0.6 rise=1 from=8.6n to=9.7n
+meas tran last_term when v(c15)=0.6 fall=1 from=8.6n to=10.2n
+meas tran pullup_off when v(pu_b)=0.6 rise=1 from=8.6n to=10.2n
 let pullup_hold_ps = (pullup_off - last_term)/1p
 echo "pullup_hold_ps = $&pullup_hold_ps"
 .endc

@@ -31,13 +31,14 @@ xpfd ref_ck fb_ck ck8 arm up up_b dn dn_b vdd vss pfd
 xpump up up_b dn dn_b preset en nbias vctrl vdd_pump vss charge_pump
 xload vctrl en nbias vcn vcp vdd vss delay_control
 
-.ic v(vctrl)=0.6
+.param vstart=0.6
+.ic v(vctrl)={vstart}
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(vctrl) v(up_b) v(dn) v(ck8) v(xpfd.armq) i(vpump)
+save v(vctrl) v(up_b) v(dn) v(ck8) v(xpfd.armq) i(vpump) v(xpump.xcore.boost_n) v(xpump.xcore.boost_p)
 * line slope near lock at tt, ps/V
 let kdl = 600
 let cycles = 6
@@ -109,23 +110,73 @@ echo "vctrl_step_up_mv = $&step_up_mv"
 echo "loop_gain_up = $&gain_up"
 destroy all
 
-* aligned edges, reset pulse only
-alterparam tline = 960p
+* boost dead zone, from a pulse 400 ps longer than the other on each side
+alterparam tline = 560p
 reset
 tran 2p 16n
 meas tran dn_r when v(dn)=0.6 rise=1 td=8.5n
 meas tran dn_f when v(dn)=0.6 fall=1 td=$&dn_r
-let dn_w = dn_f - dn_r
 meas tran up_r when v(up_b)=0.6 fall=1 td=8.5n
 meas tran up_f when v(up_b)=0.6 rise=1 td=$&up_r
-let up_w = up_f - up_r
+meas tran bn_r when v(xpump.xcore.boost_n)=0.6 rise=1 td=8.5n
+meas tran bn_f when v(xpump.xcore.boost_n)=0.6 fall=1 td=$&bn_r
+let dead = ((dn_f - dn_r) - (up_f - up_r) - (bn_f - bn_r))*1e12
+echo "boost_dead_zone_dn_ps = $&dead"
+destroy all
+
+alterparam tline = 1360p
+reset
+tran 2p 16n
+meas tran dn_r when v(dn)=0.6 rise=1 td=8.5n
+meas tran dn_f when v(dn)=0.6 fall=1 td=$&dn_r
+meas tran up_r when v(up_b)=0.6 fall=1 td=8.5n
+meas tran up_f when v(up_b)=0.6 rise=1 td=$&up_r
+meas tran bp_r when v(xpump.xcore.boost_p)=0.6 fall=1 td=8.5n
+meas tran bp_f when v(xpump.xcore.boost_p)=0.6 rise=1 td=$&bp_r
+let dead = ((up_f - up_r) - (dn_f - dn_r) - (bp_f - bp_r))*1e12
+echo "boost_dead_zone_up_ps = $&dead"
+destroy all
+
+* pump step per ps of pulse difference near aligned edges, at mid range
+alterparam vstart = 0.65
+alterparam tline = 1000p
+reset
+tran 2p 16n
 meas tran v1 find v(vctrl) at=8.68n
 meas tran v2 find v(vctrl) at=14.44n
-let drift_mv = (v2 - v1)/cycles*1e3
-let w = up_w*1e12
-echo "reset_width_up_ps = $&w"
-let w = dn_w*1e12
-echo "reset_width_dn_ps = $&w"
-echo "vctrl_drift_aligned_mv = $&drift_mv"
+let step = (v2 - v1)/cycles*1e3
+set step_late = "$&step"
+destroy all
+alterparam tline = 920p
+reset
+tran 2p 16n
+meas tran v1 find v(vctrl) at=8.68n
+meas tran v2 find v(vctrl) at=14.44n
+let step = ($step_late - (v2 - v1)/cycles*1e3)/80
+set step_per_ps = "$&step"
+echo "pump_step_mv_per_ps = $step_per_ps"
+destroy all
+
+* aligned edges over the lock range of the four corners
+* the static error is the offset at which the pump step cancels the drift, positive with the
+* line long
+alterparam tline = 960p
+set worst = 0
+foreach level 45 55 65 75 85
+  alterparam vstart = 0.$level
+  reset
+  tran 2p 16n
+  meas tran v1 find v(vctrl) at=8.68n
+  meas tran v2 find v(vctrl) at=14.44n
+  let drift_mv = (v2 - v1)/cycles*1e3
+  let error_ps = -drift_mv/$step_per_ps
+  echo "vctrl_drift_aligned_0p{$level}_mv = $&drift_mv"
+  echo "static_error_0p{$level}_ps = $&error_ps"
+  if abs(error_ps) > abs($worst)
+    set worst = "$&error_ps"
+  end
+  destroy all
+end
+echo "static_error_worst_ps = $worst"
 .endc
 .end

@@ -183,22 +183,22 @@ xdummy_tck16_n vss tck16 vss vss sg13_lv_nmos w=1.4u l=0.13u $ pfd, early and la
 xdummy_tck16_p vdd tck16 vdd vdd sg13_lv_pmos w=1.4u l=0.13u $ pfd, early and late data have 3.2 um
 xdummy_ckin_n vss ckin vss vss sg13_lv_nmos w=1.2u l=0.13u $ early and harmonic clocks have 3.6 um
 xdummy_ckin_p vdd ckin vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ early and harmonic clocks have 3.6 um
-xdummy_kn1_n vss kn1 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn1_p vdd kn1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn2_n vss kn2 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn2_p vdd kn2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn4_n vss kn4 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn4_p vdd kn4 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn6_n vss kn6 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn6_p vdd kn6 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn8_n vss kn8 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn8_p vdd kn8 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn10_n vss kn10 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn10_p vdd kn10 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn12_n vss kn12 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn12_p vdd kn12 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn14_n vss kn14 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
-xdummy_kn14_p vdd kn14 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn1_n vss kn1 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn1_p vdd kn1 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn2_n vss kn2 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn2_p vdd kn2 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn4_n vss kn4 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn4_p vdd kn4 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn6_n vss kn6 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn6_p vdd kn6 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn8_n vss kn8 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn8_p vdd kn8 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn10_n vss kn10 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn10_p vdd kn10 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn12_n vss kn12 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn12_p vdd kn12 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn14_n vss kn14 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn14_p vdd kn14 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
 
 * unused clock copies, 6 um of dummy gate each
 xdummy_kin_n_n vss kin_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2

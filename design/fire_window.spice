@@ -9,14 +9,14 @@ xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
 xd1n x d vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum data stage
 xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, in series with the clear device
 xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge, small for the clock copy's load
-xe1n y x e1 vss sg13_lv_nmos w=1u l=0.13u $ evaluate, wider for the two-high stack
-xe2n e1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u $ evaluate, small for the clock copy's load
+xe1n y clk e1 vss sg13_lv_nmos w=1.2u l=0.13u $ evaluate, clocked device on top so that x sees no falling source
+xe2n e1 x vss vss sg13_lv_nmos w=1.2u l=0.13u $ evaluate
 xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds y low while cleared
-xq1p q_b y vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ output inverter and the qb wire
-xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u $ output stage, small for the clock copy's load
-xq2n q1 y vss vss sg13_lv_nmos w=1.5u l=0.13u $ output stage, as the pmos
-xop q q_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ five gate flops, one tspc and the pull-up nor over about 150 um of metal2 (40 fF)
-xon q q_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ half the pmos
+xq1p q_b y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ drives the output inverter
+xq1n q_b clk q1 vss sg13_lv_nmos w=1.2u l=0.13u $ output stage
+xq2n q1 y vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ output stage
+xop q q_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ five gate flops, one tspc and the pull-up nor over about 150 um of metal2 (40 fF)
+xon q q_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ half the pmos
 .ends
 
 * static master-slave flop, cleared to 0 while clr is high

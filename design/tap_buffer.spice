@@ -31,17 +31,26 @@ xon eck e1_b vss vss sg13_lv_nmos w=5.2u l=0.13u ng=2 $ two 10u stack gates (26 
 xclrp clr en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static
 xclrn clr en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static
 
+* clock delay
+* the ck1 flop samples fire_early 300 ps after ck4, less fire_early's clock-to-output, which left
+* under 100 ps of setup at ss_hot. two inverters move every gate flop's edge later by the same
+* corner-scaled delay, and the gate still settles long before its tap rises again
+xck1p clkd_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
+xck1n clkd_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+xck2p clkd clkd_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ 2.4 um of flop clock gate
+xck2n clkd clkd_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2.4 um of flop clock gate
+
 * tspc flop, clocked when the tap falls, so gate_b only moves while the ec copy is held low by its tap
 xd1p d1 fire vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage, fire_early and fire_late each feed five flops
-xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
+xd2p x clkd d1 vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
 xd1n x fire vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum data stage
 xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, in series with the clear device
-xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge, small for the clock copy's load
-xe1n y x e1 vss sg13_lv_nmos w=1u l=0.13u $ evaluate, wider for the two-high stack
-xe2n e1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u $ evaluate, small for the clock copy's load
+xp2p y clkd y1 vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge, small for the clock copy's load
+xe1n y clkd e1 vss sg13_lv_nmos w=0.6u l=0.13u $ evaluate, clocked device on top so that x sees no falling source
+xe2n e1 x vss vss sg13_lv_nmos w=1u l=0.13u $ evaluate, wider for the two-high stack
 xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds y low, and so q low, whatever the clock level
 xq1p q_b y vdd vdd sg13_lv_pmos w=1u l=0.13u $ output stage
-xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u $ output stage, small for the clock copy's load
+xq1n q_b clkd q1 vss sg13_lv_nmos w=0.6u l=0.13u $ output stage, small for the clock copy's load
 xq2n q1 y vss vss sg13_lv_nmos w=1u l=0.13u $ output stage
 
 * output

@@ -156,7 +156,7 @@ Review of the first circuit
      - high
      - One gate window, clocked from a single tap through about 240 ps of copy and latch, must open and close in the 120 ps between ck15 and the next ck1 as every gated copy sees it, so the first lobes were cut (5 of 8 at tt).
      - Every gated EC copy has its own TSPC gate flop, clocked by the n-rail clock copy of its stage. fire_early (trig at ck4) feeds ck1 to ck8, fire_late (retimed at ck10) feeds ck10 to ck14.
-     - ``chip.lobes`` at tt is 8 for all four pulses (``function_typical``). The bench does not print the flop margins yet, and the corners are not closed (pending).
+     - ``chip.lobes`` at tt is 8 for all four pulses (``function_typical``). The chip bench prints the smallest setup and hold over every firing flop and gate flop (``firing_setup_min_ps``, ``firing_hold_min_ps``, no row). The slow corners are not closed (pending).
    * - R13
      - high
      - The line has almost no range at either end of its control, 52.6 ps at full control at ss_hot and 62.6 ps at least control at ff_cold.
@@ -180,8 +180,8 @@ Review of the first circuit
    * - R17
      - high
      - The P and N paths differ node for node, and the net area is 33 to 78 % against 5 %.
-     - Not built yet. Rewrites with identical paths lost the end lobes (design notes), so the first cut's predriver and combiner are kept.
-     - ``net_area`` (67 % at tt, pending).
+     - The combiner is drawn with mirror-symmetric P and N halves (``doc/layout.rst``). The schematic's pull-ups still differ on nb1, and rewrites of the predriver with identical paths lost or merged lobes (design notes), so the first cut's predriver is kept. Every combiner node carries 81 to 99 fF with both predrivers on the extracted layout, against 40 fF.
+     - ``net_area`` (pending), ``edge_combiner_caps`` on the extracted layout.
    * - R18
      - medium
      - The line never reaches twice the period, so the harmonic restart cannot be run on transistors.
@@ -195,13 +195,13 @@ Review of the first circuit
    * - R20
      - medium
      - fire_early from a static flop at ck4 leaves about 75 ps of setup for the ck1 gate flop at ss_cold.
-     - fire_early comes from a TSPC flop at ck4, with 170 ps of setup at the ck1 gate flop at tt.
-     - Lobes at tt. The margin print and the slow corners are not done (pending).
+     - fire_early comes from a TSPC flop at ck4 whose evaluate stack has its clocked device on top, so its first-stage node no longer droops (fire_early falls 195 ps after its clock copy at ss_hot, from 310 ps). Every gate flop clocks through two inverters, whose delay grows with the corner, so the ck1 gate flop closes after every firing cycle at ss_hot.
+     - Pulse-path bench at tt and ss_hot (all four triggers fire and every gate closes), fire-line bench at tt (eight lobes in four pulses), the chip bench's setup and hold print. The slow corners still lose their lobes in the predriver (R21).
    * - R21
      - high
      - Both 60 ps end lobes are lost in the chip at tt, because the combiner nodes carry 60 to 65 fF and the predriver shrinks their narrow dips.
      - The term windows are widened by a falling EC copy 36 ps slower than a rising one at tt, which makes up for the line's rail skew. The dip-width budget is not met (120 ps passed at full swing with a balanced chain).
-     - ``chip.lobes`` at tt. The dip-width print and the corners are not done (pending).
+     - ``chip.lobes`` at tt. A dip deck outside CI finds the narrowest dip passed at full swing, 90 ps (position 1) and 120 ps (position 2) at tt and over 150 ps at ss_hot, against end-term dips of 98 to 109 ps under half the supply on the extracted layout (``end_term_hold``), so the 0.7 budget is not met. Twenty sizings in three arrangements did not close it (design notes). The dip print in the pulse-path bench is not built (pending).
    * - R22
      - medium
      - A window with no pulse gave lobes, a centre and a net area from numerical noise.

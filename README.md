@@ -95,19 +95,35 @@ netlists as the CI run).
 ## Set-up
 
 ```
-make pulse    # chip bench at tt, then doc/pulse_tt.png with the pulse and its spectrum
-make test     # what CI runs: unit tests, the controller build, then signoff run
+make pulse      # chip bench at tt, then doc/pulse_tt.png with the pulse and its spectrum
+make layout     # draws the edge combiner into build/layout/edge_combiner.gds
+make test       # what CI runs: unit tests, the controller build, then signoff run of both configurations
+make crossings  # the shortest bench of each block at the crossing corners, outside CI
 ```
 
 `make sizing` writes the gm/ID and stage-delay tables at the four corners to
 `sizing/tables.txt` (committed with its generator), and `make harmonic` runs the start near twice the
-period that is described in `doc/harmonic_start.rst`.
+period that is described in `doc/harmonic_start.rst`. `make crossings` writes
+its tables under `runs/crossings`, and `doc/crossings.rst` records them.
+
+## Layout
+
+The edge combiner is drawn by `layout/edge_combiner.py` with mirror-symmetric
+P and N halves, and `signoff/edge_combiner.toml` checks it alone (KLayout DRC,
+LVS, extraction and the `end_term_hold` row on the extracted netlist).
+Every bench of `signoff/weaveedge.toml` simulates its extracted netlist
+(capacitance only), and the other blocks stay schematic with estimated wire
+loads. `doc/layout.rst` gives the floorplan, the pins, the area (427.16 um2)
+and the extracted capacitance of each combiner node.
+
+![The drawn edge combiner](doc/edge_combiner_layout.png)
 
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models and the Icarus
 d_cosim interface (ivlng), Icarus Verilog, Python 3 with NumPy, pytest and
-Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+Matplotlib and gdstk, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic
+and netgen (which signoff runs for DRC, extraction and LVS), and `signoff`, the
 sign-off command that judges the benches against the specification's
 limits. Only SIGNOFF PASS on the last line of `signoff run` is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
@@ -119,10 +135,12 @@ yet built, with its reason.
 | folder | contents |
 |---|---|
 | design | one SPICE subcircuit per block, the DLL level, the controller's cosimulation wrapper and the top level |
+| layout | the gdstk script of the edge combiner and its plot |
 | rtl | the DLL controller |
 | sizing | decks that generate the gm/ID and delay tables |
 | benches | ngspice testbenches and their Python post scripts |
-| measure | pulse, lock, edge and power measurements used by the post scripts |
+| measure | pulse, lock, edge, power and flop-margin measurements used by the post scripts |
+| scripts | the deck runner, the corner headers, the crossings runner and the pulse plot |
 | tests | unit tests of the measurements, with their inputs in tests/cases and planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
-| doc | design review, design notes, the harmonic start run and plots |
+| doc | design review, design notes, the layout, the crossings, the harmonic start run and plots |
