@@ -24,8 +24,9 @@ FLOPS = [
     ("fire_tail", "v(xdut.tck2)", "v(xdut.fire_late)"),
     ("pol_q", "v(xdut.xwindow.k4)", "v(xdut.xwindow.pol_d)"),
     ("range_q", "v(xdut.xwindow.k4)", "v(xdut.xwindow.rng_d)"),
-] + [(f"gate{k}", f"v(xdut.xdll.xgate_{k}.clkd)", "v(xdut.fire_early)") for k in (1, 2, 4, 6, 8)] + [
-    (f"gate{k}", f"v(xdut.xdll.xgate_{k}.clkd)", "v(xdut.fire_late)") for k in (10, 12, 14)]
+    ("gate1", "v(xdut.xdll.xgate_1.clkd)", "v(xdut.fire_early)"),
+] + [(f"gate{k}", f"v(xdut.xdll.kn{k})", "v(xdut.fire_early)") for k in (2, 4, 6, 8)] + [
+    (f"gate{k}", f"v(xdut.xdll.kn{k})", "v(xdut.fire_late)") for k in (10, 12, 14)]
 
 # (first lobe negative, high range) of fire1 to fire4, whose cycles the deck sets
 KINDS = [(False, True), (True, True), (False, False), (True, False)]
@@ -75,45 +76,19 @@ def main():
         print(f"note: no lock figures: {error}")
 
     # pulses
-    counts, vpp, areas, centres, widths = [], {}, [], [], []
+    measured = []
     for cycle, first_negative, high in pulses:
         # lock sampled in the middle of the trigger cycle
         lock_at_trigger = np.interp(cycle_start(cycle - 0.5), wave.time, wave["v(lock)"])
         if lock_at_trigger < vdd / 2:
             print(f"note: the pulse of cycle {cycle} was triggered while lock was low")
         window = pulse_window(wave, cycle)
-        value = window["v(outp)"] - window["v(outn)"]
-        label = f"{'hi' if high else 'lo'}_{'neg' if first_negative else 'pos'}"
-        try:
-            count = pulse.lobe_count(window.time, value, first_negative)
-        except MeasurementError as error:
-            print(f"note: pulse {label}: {error}")
-            count = 0
-        counts.append(count)
-        show(f"lobes_{label}", count)
-        try:
-            vpp[(high, first_negative)] = pulse.peak_to_peak(window.time, value)
-            areas.append(pulse.net_area_pct(window.time, value))
-            low, top, centre, width = pulse.band_10db(window.time, value)
-            centres.append(centre)
-            widths.append(width)
-            show(f"vpp_{label}_v", vpp[(high, first_negative)])
-            show(f"fc_{label}_ghz", centre / 1e9)
-        except MeasurementError as error:
-            print(f"note: pulse {label}: {error}")
-    
-    show("lobes", min(counts))
-    if len(centres) == len(pulses):
-        show("bw_ghz", min(widths) / 1e9)
-        show("fc_min_ghz", min(centres) / 1e9)
-        show("fc_max_ghz", max(centres) / 1e9)
-        show("net_area_pct", max(areas))
-    if all((True, n) in vpp for n in (False, True)):
-        show("vpp_high_v", min(vpp[(True, n)] for n in (False, True)))
-        if all((False, n) in vpp for n in (False, True)):
-            ratios = [vpp[(False, n)] / vpp[(True, n)] for n in (False, True)]
-            show("range_ratio_min", min(ratios))
-            show("range_ratio_max", max(ratios))
+        measured.append((first_negative, high, window.time, window["v(outp)"] - window["v(outn)"]))
+    figures, notes = pulse.pulse_set(measured)
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        show(name, value)
 
     # setup and hold of the firing path, over the data edges from the first trigger cycle on
     try:

@@ -63,7 +63,7 @@ xbc10 rn10 0 c10 kn10 vddb 0 tap_buffer
 xbc12 rn12 0 c12 kn12 vddb 0 tap_buffer
 xbc14 rn14 0 c14 kn14 vddb 0 tap_buffer
 xbc15 rn15 0 c15 kn15 vddb 0 tap_buffer
-xgate1 fire_early kn1 en gate_b1 vddw 0 tap_gate
+xgate1 fire_early kn1 en gate_b1 vddw 0 tap_gate_delayed
 xgate2 fire_early kn2 en gate_b2 vddw 0 tap_gate
 xgate4 fire_early kn4 en gate_b4 vddw 0 tap_gate
 xgate6 fire_early kn6 en gate_b6 vddw 0 tap_gate

@@ -6,7 +6,7 @@
 * timing in reference cycles from the first ref edge at 0.5 ns
 * preset through cycle 8 as the controller holds it, taps measured on the line launched at cycle
 * measure, then disarmed and the supply stepped up and down one cycle apart
-.param period=960p tfirst=0.5n measure=29
+.param period=960p tfirst=0.5n measure=28
 .param tarm={tfirst+8*period+0.2n} tdisarm={tfirst+(measure+1)*period+0.2n}
 .param tup={tfirst+(measure+2)*period-0.25n} tdown={tfirst+(measure+3)*period-0.25n}
 * stop after the ck15 edge launched with the down step, which comes 1.1 to 1.2 ns after its ref edge

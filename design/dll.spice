@@ -56,7 +56,7 @@ xbuf_n16 n16 vdd en16 kn16 vdd vss tap_buffer
 
 * gate flops, each on the clock copy of its own stage's n rail, which rises when the tap falls
 * the flops of ck10 to ck14 clock in the trigger cycle after fire_early has moved again, so they take fire_late
-xgate_1 fire_early kn1 en gate_b1 vdd vss tap_gate
+xgate_1 fire_early kn1 en gate_b1 vdd vss tap_gate_delayed
 xgate_2 fire_early kn2 en gate_b2 vdd vss tap_gate
 xgate_4 fire_early kn4 en gate_b4 vdd vss tap_gate
 xgate_6 fire_early kn6 en gate_b6 vdd vss tap_gate
@@ -185,20 +185,20 @@ xdummy_ckin_n vss ckin vss vss sg13_lv_nmos w=1.2u l=0.13u $ early and harmonic 
 xdummy_ckin_p vdd ckin vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ early and harmonic clocks have 3.6 um
 xdummy_kn1_n vss kn1 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
 xdummy_kn1_p vdd kn1 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn2_n vss kn2 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn2_p vdd kn2 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn4_n vss kn4 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn4_p vdd kn4 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn6_n vss kn6 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn6_p vdd kn6 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn8_n vss kn8 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn8_p vdd kn8 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn10_n vss kn10 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn10_p vdd kn10 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn12_n vss kn12 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn12_p vdd kn12 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn14_n vss kn14 vss vss sg13_lv_nmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
-xdummy_kn14_p vdd kn14 vdd vdd sg13_lv_pmos w=2.55u l=0.13u $ gate flop clock inverter has 0.9 um
+xdummy_kn2_n vss kn2 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn2_p vdd kn2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn4_n vss kn4 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn4_p vdd kn4 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn6_n vss kn6 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn6_p vdd kn6 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn8_n vss kn8 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn8_p vdd kn8 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn10_n vss kn10 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn10_p vdd kn10 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn12_n vss kn12 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn12_p vdd kn12 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn14_n vss kn14 vss vss sg13_lv_nmos w=1.8u l=0.13u $ gate flop has 2.4 um
+xdummy_kn14_p vdd kn14 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ gate flop has 2.4 um
 
 * unused clock copies, 6 um of dummy gate each
 xdummy_kin_n_n vss kin_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2

@@ -31,26 +31,17 @@ xon eck e1_b vss vss sg13_lv_nmos w=5.2u l=0.13u ng=2 $ two 10u stack gates (26 
 xclrp clr en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static
 xclrn clr en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static
 
-* clock delay
-* the ck1 flop samples fire_early 300 ps after ck4, less fire_early's clock-to-output, which left
-* under 100 ps of setup at ss_hot. two inverters move every gate flop's edge later by the same
-* corner-scaled delay, and the gate still settles long before its tap rises again
-xck1p clkd_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
-xck1n clkd_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
-xck2p clkd clkd_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ 2.4 um of flop clock gate
-xck2n clkd clkd_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2.4 um of flop clock gate
-
 * tspc flop, clocked when the tap falls, so gate_b only moves while the ec copy is held low by its tap
 xd1p d1 fire vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage, fire_early and fire_late each feed five flops
-xd2p x clkd d1 vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
+xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
 xd1n x fire vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum data stage
 xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, in series with the clear device
-xp2p y clkd y1 vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge, small for the clock copy's load
-xe1n y clkd e1 vss sg13_lv_nmos w=0.6u l=0.13u $ evaluate, clocked device on top so that x sees no falling source
+xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge, small for the clock copy's load
+xe1n y clk e1 vss sg13_lv_nmos w=0.6u l=0.13u $ evaluate, clocked device on top so that x sees no falling source
 xe2n e1 x vss vss sg13_lv_nmos w=1u l=0.13u $ evaluate, wider for the two-high stack
 xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds y low, and so q low, whatever the clock level
 xq1p q_b y vdd vdd sg13_lv_pmos w=1u l=0.13u $ output stage
-xq1n q_b clkd q1 vss sg13_lv_nmos w=0.6u l=0.13u $ output stage, small for the clock copy's load
+xq1n q_b clk q1 vss sg13_lv_nmos w=0.6u l=0.13u $ output stage, small for the clock copy's load
 xq2n q1 y vss vss sg13_lv_nmos w=1u l=0.13u $ output stage
 
 * output
@@ -60,3 +51,17 @@ xo2p gate_b q vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ 2.9 um of nor gate and 2 fF 
 xo2n gate_b q vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2.9 um of nor gate and 2 fF at fanout 2
 cwire gate_b vss 2f $ 10 um of metal2 to the tap buffer beside it
 .ends tap_gate
+
+.subckt tap_gate_delayed fire clk en gate_b vdd vss
+
+* clock delay
+* the ck1 flop samples fire_early 300 ps after ck4, less fire_early's clock-to-output, which left
+* under 100 ps of setup at ss_hot. two inverters move its edge later by a delay that grows with the
+* corner, and the gate still settles long before its tap rises again
+xck1p clkd_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
+xck1n clkd_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+xck2p clkd clkd_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ 2.4 um of flop clock gate
+xck2n clkd clkd_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2.4 um of flop clock gate
+
+xflop fire clkd en gate_b vdd vss tap_gate
+.ends tap_gate_delayed

@@ -161,7 +161,7 @@ Review of the first circuit
      - high
      - The line has almost no range at either end of its control, 52.6 ps at full control at ss_hot and 62.6 ps at least control at ff_cold.
      - Not built yet. The fixed starve leg and the stage sizes are unchanged.
-     - Not covered yet (``tap_spacing_*`` at the corners, pending).
+     - The sizing tables (full control 53.3 ps at ss_hot, least control 67.9 ps at ff_cold) and the crossing runs (``line_range``: full control 54.8 to 57.4 ps at ss, least control 59.5 to 65.9 ps at ff, ``doc/crossings.rst``) show the range budget missed at both ends (pending).
    * - R14
      - high
      - The open-loop supply sensitivity of ck15 is 0.79 ps/mV at tt, so the ripple shift is 48.5 ps against 15 ps.
@@ -170,8 +170,8 @@ Review of the first circuit
    * - R15
      - high
      - The pump's up current is trimmed for tt only, so at ss_hot the static error is about 12 ps and lock never counts.
-     - Not built yet. A replica charge servo was tried and removed (design notes), and the trim was re-centred for the 1:4 control branch at tt.
-     - ``lock_cycles`` and the taps bench's ``static_error_ps`` at the slow corners, unmet (pending).
+     - Not built yet. A replica charge servo and a current servo on the sink were tried and removed (design notes), and the trim was re-centred for the 1:4 control branch at tt. With the currents matched, the charge of an aligned pulse still follows vctrl through the switch thresholds, 19 to 20 ps of static error at the slow lock points.
+     - The pump bench sweeps the aligned drift from 0.45 to 0.85 V at every corner (outside CI). ``lock_cycles`` and the taps bench's ``static_error_ps`` at the slow corners are unmet (pending).
    * - R16
      - medium
      - The taps and ripple benches started armed at vctrl 0.6 V, so at ss_cold the PFD paired the wrong edges.
@@ -185,8 +185,8 @@ Review of the first circuit
    * - R18
      - medium
      - The line never reaches twice the period, so the harmonic restart cannot be run on transistors.
-     - The restart belongs to the controller's logic bench, which is not built yet.
-     - Pending (``controller_logic``, ``harmonic_restart``).
+     - The restart belongs to the controller's logic bench, which is not built yet. The crossing runs record the line at least control: 76.5 ps a stage (1.28 periods) at the slowest case, so twice the period is out of reach.
+     - ``line_range`` in ``doc/crossings.rst``. The logic bench is pending (``controller_logic``, ``harmonic_restart``).
    * - R19
      - high
      - Preset holds vctrl at vdd, far above the delay curve's knee, so acquisition alone took about 100 cycles.
@@ -195,7 +195,7 @@ Review of the first circuit
    * - R20
      - medium
      - fire_early from a static flop at ck4 leaves about 75 ps of setup for the ck1 gate flop at ss_cold.
-     - fire_early comes from a TSPC flop at ck4 whose evaluate stack has its clocked device on top, so its first-stage node no longer droops (fire_early falls 195 ps after its clock copy at ss_hot, from 310 ps). Every gate flop clocks through two inverters, whose delay grows with the corner, so the ck1 gate flop closes after every firing cycle at ss_hot.
+     - fire_early comes from a TSPC flop at ck4 whose evaluate stack has its clocked device on top, so its first-stage node no longer droops (fire_early falls 195 ps after its clock copy at ss_hot, from 310 ps). The ck1 gate flop clocks through two inverters, whose delay grows with the corner, so it closes after every firing cycle at ss_hot.
      - Pulse-path bench at tt and ss_hot (all four triggers fire and every gate closes), fire-line bench at tt (eight lobes in four pulses), the chip bench's setup and hold print. The slow corners still lose their lobes in the predriver (R21).
    * - R21
      - high

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the edge combiner of design/edge_combiner.spice on IHP SG13G2: build/layout/edge_combiner.gds.
-
-Floorplan (y up): the tap inputs enter on M2 at the bottom edge, under two gate bars per term;
-one row of n terms (each the cross-coupled series pair of its schematic, two fingers a device,
-drains shared); the pull-up bar pu_b; the pmos pull-ups and keepers; the vdd rail on its n-well tie.
-The combiner nodes leave on M2 at the top edge, towards the predrivers.
-The pb1/pb2 half is drawn at x < 0 and the nb1/nb2 half is its mirror image about x = 0.
-"""
+"""Draws the edge combiner of design/edge_combiner.spice into build/layout/edge_combiner.gds."""
 import pathlib
 
 import gdstk

@@ -163,3 +163,49 @@ def band_energy_pct(time, value, low, high):
     frequency, density = spectrum(time, value)
     inside = (frequency >= low) & (frequency <= high)
     return 100.0 * density[inside].sum() / density.sum()
+
+
+def pulse_set(pulses):
+    """Figures of a bench's pulses, each given as (first_negative, high, time, value).
+
+    Returns the figures in print order and the notes of pulses that gave none.
+    Every pulse must be measured for the band and area figures, and both
+    polarities of a range for its amplitude and ratio figures.
+    """
+    figures, notes = {}, []
+    counts, vpp, areas, centres, widths = [], {}, [], [], []
+    for first_negative, high, time, value in pulses:
+        label = f"{'hi' if high else 'lo'}_{'neg' if first_negative else 'pos'}"
+        try:
+            count = lobe_count(time, value, first_negative)
+        except MeasurementError as error:
+            notes.append(f"pulse {label}: {error}")
+            count = 0
+        counts.append(count)
+        figures[f"lobes_{label}"] = count
+        try:
+            vpp[(high, first_negative)] = peak_to_peak(time, value)
+            areas.append(net_area_pct(time, value))
+            _, _, centre, width = band_10db(time, value)
+            centres.append(centre)
+            widths.append(width)
+            figures[f"vpp_{label}_v"] = vpp[(high, first_negative)]
+            figures[f"fc_{label}_ghz"] = centre / 1e9
+        except MeasurementError as error:
+            notes.append(f"pulse {label}: {error}")
+
+    if not counts:
+        raise MeasurementError("no pulse to measure")
+    figures["lobes"] = min(counts)
+    if len(centres) == len(counts):
+        figures["bw_ghz"] = min(widths) / 1e9
+        figures["fc_min_ghz"] = min(centres) / 1e9
+        figures["fc_max_ghz"] = max(centres) / 1e9
+        figures["net_area_pct"] = max(areas)
+    if all((True, negative) in vpp for negative in (False, True)):
+        figures["vpp_high_v"] = min(vpp[(True, negative)] for negative in (False, True))
+        if all((False, negative) in vpp for negative in (False, True)):
+            ratios = [vpp[(False, negative)] / vpp[(True, negative)] for negative in (False, True)]
+            figures["range_ratio_min"] = min(ratios)
+            figures["range_ratio_max"] = max(ratios)
+    return figures, notes

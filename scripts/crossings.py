@@ -172,43 +172,13 @@ def crash_reason(returncode, text):
 
 def pulse_figures(path, pulses=FIRE_LINE_PULSES):
     wave = read_wrdata(path)
-    figures, notes = {}, []
-    counts, vpp, areas, centres, widths = [], {}, [], [], []
+    measured = []
     for cycle, first_negative, high in pulses:
         start = REF_START + cycle * PERIOD
         # the pulse leaves the bridge 0.7 to 1.7 ns after its ref edge, and the next one fires two cycles later
         window = wave.window(start + 0.2e-9, start + 2 * PERIOD + 0.2e-9)
-        value = window["vd"]
-        label = f"{'hi' if high else 'lo'}_{'neg' if first_negative else 'pos'}"
-        try:
-            count = pulse.lobe_count(window.time, value, first_negative)
-        except MeasurementError as error:
-            notes.append(f"pulse {label}: {error}")
-            count = 0
-        counts.append(count)
-        figures[f"lobes_{label}"] = count
-        try:
-            vpp[(high, first_negative)] = pulse.peak_to_peak(window.time, value)
-            areas.append(pulse.net_area_pct(window.time, value))
-            _, _, centre, width = pulse.band_10db(window.time, value)
-            centres.append(centre)
-            widths.append(width)
-        except MeasurementError as error:
-            notes.append(f"pulse {label}: {error}")
-
-    figures["lobes"] = min(counts)
-    if len(centres) == len(pulses):
-        figures["bw_ghz"] = min(widths) / 1e9
-        figures["fc_min_ghz"] = min(centres) / 1e9
-        figures["fc_max_ghz"] = max(centres) / 1e9
-        figures["net_area_pct"] = max(areas)
-    if all((True, negative) in vpp for negative in (False, True)):
-        figures["vpp_high_v"] = min(vpp[(True, negative)] for negative in (False, True))
-        if all((False, negative) in vpp for negative in (False, True)):
-            ratios = [vpp[(False, negative)] / vpp[(True, negative)] for negative in (False, True)]
-            figures["range_ratio_min"] = min(ratios)
-            figures["range_ratio_max"] = max(ratios)
-    return figures, notes
+        measured.append((first_negative, high, window.time, window["vd"]))
+    return pulse.pulse_set(measured)
 
 
 # rows and budgets

@@ -108,3 +108,25 @@ def test_small_pulse_above_floor_is_measured():
     time, value = wavelet(heights=[0.03] * 8)
     assert pulse.lobe_count(time, value, first_negative=True) == 8
     assert pulse.peak_to_peak(time, value) == pytest.approx(0.06, abs=0.001)
+
+
+def test_pulse_set_ratios_and_missing_pulse():
+    high = [0.5] * 8
+    low = [0.25] * 8
+    pulses = [(False, True, *wavelet(False, high)), (True, True, *wavelet(True, high)),
+              (False, False, *wavelet(False, low)), (True, False, *wavelet(True, low))]
+    figures, notes = pulse.pulse_set(pulses)
+    assert notes == []
+    assert figures["lobes"] == 8
+    assert figures["range_ratio_min"] == pytest.approx(0.5, rel=0.02)
+    assert figures["range_ratio_max"] == pytest.approx(0.5, rel=0.02)
+    assert figures["vpp_high_v"] == pytest.approx(1.0, rel=0.02)
+
+    # a swapped polarity loses its lobes, and a microvolt window gives no band or ratio
+    time, value = wavelet(False, high)
+    figures, notes = pulse.pulse_set([(True, True, time, value), (False, False, time, value * 1e-6)])
+    assert figures["lobes"] == 0
+    assert "bw_ghz" not in figures and "range_ratio_min" not in figures
+    assert any("lo_pos" in note for note in notes)
+    with pytest.raises(MeasurementError):
+        pulse.pulse_set([])
