@@ -27,7 +27,7 @@ signoff: rtl layout
 	signoff run -j $(JOBS) signoff/edge_combiner.toml
 	signoff run -j $(JOBS) $(CONFIG)
 
-pulse: rtl
+pulse: rtl layout
 	signoff sim $(CONFIG) chip --corner tt --samples 0
 	$(PYTHON) scripts/plot_pulse.py build/signoff/weaveedge.sim.chip/spec/chip/tt doc/pulse_tt.png
 

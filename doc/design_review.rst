@@ -156,7 +156,7 @@ Review of the first circuit
      - high
      - One gate window, clocked from a single tap through about 240 ps of copy and latch, must open and close in the 120 ps between ck15 and the next ck1 as every gated copy sees it, so the first lobes were cut (5 of 8 at tt).
      - Every gated EC copy has its own TSPC gate flop, clocked by the n-rail clock copy of its stage. fire_early (trig at ck4) feeds ck1 to ck8, fire_late (retimed at ck10) feeds ck10 to ck14.
-     - ``chip.lobes`` at tt is 8 for all four pulses (``function_typical``). The chip bench prints the smallest setup and hold over every firing flop and gate flop (``firing_setup_min_ps``, ``firing_hold_min_ps``, no row). The slow corners are not closed (pending).
+     - ``chip.lobes`` at tt is 8 for all four pulses (``function_typical``). The chip bench prints the smallest setup and hold over every firing flop and gate flop (``firing_setup_min_ps``, ``firing_hold_min_ps``, no row): at least 147 ps of setup and 309 ps of hold at every corner in CI. The slow corners still lose their lobes in the predriver (R21, pending).
    * - R13
      - high
      - The line has almost no range at either end of its control, 52.6 ps at full control at ss_hot and 62.6 ps at least control at ff_cold.
@@ -191,7 +191,7 @@ Review of the first circuit
      - high
      - Preset holds vctrl at vdd, far above the delay curve's knee, so acquisition alone took about 100 cycles.
      - The pump adds one icp while one PFD pulse outlasts the other by more than about 235 ps, and the control branch runs at 1:4 to shorten the bias lag.
-     - ``lock_cycles`` is 44.1 at tt (chip bench), and the taps bench locks at cycle 27 at tt. ff_cold overshoots by about 100 ps and the slow corners do not lock (pending).
+     - ``lock_cycles`` is 44.1 at tt and 42.0 at ff_cold (chip bench), and the taps bench locks at cycle 27.2 at tt. ff_cold overshoots by 67 ps and the slow corners do not lock (pending).
    * - R20
      - medium
      - fire_early from a static flop at ck4 leaves about 75 ps of setup for the ck1 gate flop at ss_cold.
@@ -201,7 +201,7 @@ Review of the first circuit
      - high
      - Both 60 ps end lobes are lost in the chip at tt, because the combiner nodes carry 60 to 65 fF and the predriver shrinks their narrow dips.
      - The term windows are widened by a falling EC copy 36 ps slower than a rising one at tt, which makes up for the line's rail skew. The dip-width budget is not met (120 ps passed at full swing with a balanced chain).
-     - ``chip.lobes`` at tt. A dip deck outside CI finds the narrowest dip passed at full swing, 90 ps (position 1) and 120 ps (position 2) at tt and over 150 ps at ss_hot, against end-term dips of 98 to 109 ps under half the supply on the extracted layout (``end_term_hold``), so the 0.7 budget is not met. Twenty sizings in three arrangements did not close it (design notes). The dip print in the pulse-path bench is not built (pending).
+     - ``chip.lobes`` at tt. ``benches/predriver_dip.sp`` (run by ``signoff sim``, outside CI) finds the narrowest dip passed at full swing, 90 ps (first position) and 110 ps (second) at tt and 170 and 200 ps at ss_hot, against end-term dips of 86 to 109 ps under half the supply on the extracted layout (``end_term_hold``), so the 0.7 budget is not met. Twenty sizings in three arrangements did not close it (design notes, pending ``predriver_dip_budget``).
    * - R22
      - medium
      - A window with no pulse gave lobes, a centre and a net area from numerical noise.

@@ -50,47 +50,58 @@ d_cosim (Icarus) inside `design/controller.spice`.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no
-block is drawn yet) and was printed by `signoff run` in a clean clone of this
-landing, the run that `make test` makes in CI. function_typical, the eight-lobe
-pulse of the whole circuit at tt, is met. Every limit that is missed, or not
-yet shown at every corner, stands in `signoff/pending` with its reason.
+Every figure below was printed by `signoff run` in a clean clone of this
+landing, the run that `make test` makes in CI. The chip, fire_disable and
+pulse figures simulate the drawn edge combiner's extracted netlist
+(capacitance only) with every other block as a schematic with estimated wire
+loads. The DLL benches (taps, ripple, idle, cp_loop, ctl_cosim) contain no
+drawn block. function_typical, the eight-lobe pulse of the whole circuit at
+tt, is met. Every limit that is missed, or not yet shown at every corner,
+stands in `signoff/pending` with its reason.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| lobes, worst of four pulses (function_typical, function_corners) | exactly 8 | 8 | 0 | 0 | 8 | chip |
+| lobes, worst of four pulses (function_typical, function_corners) | exactly 8 | 8 | 1 | 1 | 8 | chip |
 | lock time from reset release (lock_cycles) | at most 150 cycles | 44.1 | 999 (never within 12 ps) | 999 (never within 12 ps) | 42.0 | chip |
-| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 1.0025 | 1.022 | 1.055 | 0.993 | chip |
-| overshoot of the phase error (loop_stability) | at most 12 ps | 6.9 | 24.9 | 0 | 67.0 | chip |
+| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 1.0028 | 1.022 | 1.055 | 0.993 | chip |
+| overshoot of the phase error (loop_stability) | at most 12 ps | 7.3 | 25.0 | 0 | 66.8 | chip |
 | -10 dB bandwidth, worst pulse | at least 1.0 GHz | 1.70 | no pulse | no pulse | 1.69 | chip |
-| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 4.26 and 4.28 | no pulse | no pulse | 4.31 and 4.32 | chip |
-| 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.08 | no pulse | no pulse | 1.81 | chip |
-| range ratio, lowest and highest | 0.40 to 0.60 | 0.595 and 0.595 | no pulse | no pulse | 0.661 and 0.663 | chip |
-| net area | at most 5 % | 67.5 | no pulse | no pulse | 26.3 | chip |
-| power at 104.2 MHz, high range | at most 9 mW | 8.78 (8.38 of transistors and a 0.4 mW controller estimate) | | | | chip |
+| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 4.26 and 4.28 | no pulse | no pulse | 4.30 and 4.31 | chip |
+| 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.16 | no pulse | no pulse | 1.81 | chip |
+| range ratio, lowest and highest | 0.40 to 0.60 | 0.585 and 0.589 | no pulse | no pulse | 0.661 and 0.664 | chip |
+| net area | at most 5 % | 65.2 | no pulse | no pulse | 25.7 | chip |
+| smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 339 ps | 149 and 378 ps | 147 and 370 ps | 257 and 309 ps | chip |
+| power at 104.2 MHz, high range | at most 9 mW | 8.77 (8.37 of transistors and a 0.4 mW controller estimate) | | | | chip |
 | disabled current | at most 20 uA | 0.068 | | | | idle |
-| tap intervals, nominal | 48 to 72 ps | 58.2 to 61.4 | 59.9 to 61.2 | not locked by cycle 29 | not locked by cycle 29 | taps |
-| tap intervals, six mismatch samples | 48 to 72 ps | 56.2 to 64.3 in the 3 samples locked by cycle 29 | 54.8 to 65.9 in the 4 samples locked by cycle 29 | none locked | none locked | taps |
-| vctrl at lock (plan 0.35 to 0.80 V) | | 0.514 V | 0.784 V | | | taps |
-| open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.64 ps/mV | 1.10 ps/mV | | | taps |
-| ripple shift of ck15 | at most 15 ps | 97.4 | 86.9 | no figure (line not tracking) | 46.4 | ripple |
+| tap intervals, nominal | 48 to 72 ps | 57.9 to 61.3 | 59.7 to 61.1 | not locked by cycle 28 | not locked by cycle 28 | taps |
+| tap intervals, six mismatch samples | 48 to 72 ps | 56.1 to 64.9 in the 4 samples locked by cycle 28 | 56.2 to 65.2 in the 4 samples locked by cycle 28 | none locked | none locked | taps |
+| vctrl at lock (plan 0.35 to 0.80 V) | | 0.512 V | 0.789 V | | | taps |
+| open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.66 ps/mV | 1.11 ps/mV | | | taps |
+| ripple shift of ck15 | at most 15 ps | 97.4 | 86.9 | no figure (line not tracking) | 46.5 | ripple |
 | loaded stage at full control (plan at most 50 ps) | | | 53.3 ps | | | `make sizing` |
 | buffer phase margin | at least 60 degrees | 80.4 | 84.8 | 83.8 | 78.9 | cp_loop |
-| output after a cancelled trigger | at most 0.05 V | 60 nV | no figure | no figure | 79 nV | fire_disable |
-| pulse after re-enable | at least 0.9 V | 1.45 | no figure | no figure | 1.84 | fire_disable |
+| output after a cancelled trigger | at most 0.05 V | 68 nV | 36 nV | 33 nV | 89 nV | fire_disable |
+| pulse after re-enable | at least 0.9 V | 1.45 | 0.57 | 0.59 | 1.84 | fire_disable |
 | controller: arm after release, lock after window, restart after harmonic misses | 4, 8 and 2 cycles | 4, 8 and 2 | | | | ctl_cosim |
+| time pb2 stays under half the supply in the 60 ps end term (end_term_hold) | at least 70 ps | 97.9 | 108.8 | 104.9 | 85.6 | edge_combiner_term, extracted layout |
 
-At ss_hot and ss_cold one lobe leaves the bridge, and the fire_disable bench
-finds no pull-up release there. At the slow corners the pump's trim, which
-holds at tt only, leaves a static phase error over the 12 ps that counts as
-locked, and some mismatch samples drift for causes not yet traced. The design
-notes give the cause and the attempts behind each open row, and
-`doc/design_review.rst` the state of every review finding.
+At ss_hot and ss_cold every trigger now fires and every gate closes again,
+but the predrivers pass almost none of the combiner's dips, so one lobe
+leaves the bridge and the control pulse of the fire_disable bench stays near
+0.6 V. The narrowest dip that a predriver passes at full swing is 90 and
+110 ps at tt and 170 and 200 ps at ss_hot (`signoff sim
+signoff/weaveedge.toml predriver_dip`, outside CI). At the slow corners the
+pump's trim, which holds at tt only, leaves a static phase error over the
+12 ps that counts as locked, and some mismatch samples drift for causes not
+yet traced. The design notes give the cause and the attempts behind each open
+row, `doc/design_review.rst` the state of every review finding, and
+`doc/crossings.rst` the runs at the crossing corners.
 
-![Pulses and spectra of the chip bench at tt, schematic](doc/pulse_tt.png)
+![Pulses and spectra of the chip bench at tt, extracted edge combiner and schematic blocks](doc/pulse_tt.png)
 
-The plot shows the four pulses of the chip bench at tt (`make pulse`, the same
-netlists as the CI run).
+The plot shows the four pulses of the chip bench at tt, drawn by
+`scripts/plot_pulse.py` from the chip run of the CI run above (`make pulse`
+makes the same run and plot).
 
 ## Set-up
 
