@@ -9,13 +9,13 @@ xd2p x clk d1 vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum data stage
 xd1n x d vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum data stage
 xp1p y1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, in series with the clear device
 xp2p y clk y1 vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge, small for the clock copy's load
-xe1n y clk e1 vss sg13_lv_nmos w=1.2u l=0.13u $ evaluate, clocked device on top so that x sees no falling source
-xe2n e1 x vss vss sg13_lv_nmos w=1.2u l=0.13u $ evaluate
+xe1n y clk e1 vss sg13_lv_nmos w=1.2u l=0.13u $ evaluate, clock on top so x keeps its level; with the wider stages below fire_early falls 195 ps after ck4's copy at ss_hot, from 310 ps
+xe2n e1 x vss vss sg13_lv_nmos w=1.2u l=0.13u $ evaluate, as xe1n
 xcln y clr vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds y low while cleared
-xq1p q_b y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ drives the output inverter
-xq1n q_b clk q1 vss sg13_lv_nmos w=1.2u l=0.13u $ output stage
-xq2n q1 y vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ output stage
-xop q q_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ five gate flops, one tspc and the pull-up nor over about 150 um of metal2 (40 fF)
+xq1p q_b y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ twice the first cut, for the 195 ps above (pulse-path bench, ss_hot)
+xq1n q_b clk q1 vss sg13_lv_nmos w=1.2u l=0.13u $ twice the first cut, as xq1p
+xq2n q1 y vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ output stage, widened from 1.5 um with xq1p
+xop q q_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ five gate flops, one tspc and the pull-up nor over about 150 um of metal2 (40 fF), twice the first cut for the 195 ps above
 xon q q_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ half the pmos
 .ends
 
