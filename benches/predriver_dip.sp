@@ -26,7 +26,7 @@ let first = none
 let second = none
 
 * widths from 200 ps down, so the last full swing found is the narrowest
-foreach width 200e-12 170e-12 150e-12 130e-12 110e-12 90e-12 70e-12 50e-12
+foreach width 200e-12 170e-12 150e-12 130e-12 110e-12 100e-12 90e-12 80e-12 75e-12 70e-12 65e-12 60e-12 55e-12 50e-12
   alterparam wdip = $width
   reset
   tran 1p 2n 0 2p
@@ -52,6 +52,31 @@ if second = none
   echo "note: position 2 passed no dip up to 200 ps"
 else
   echo "dip_min_second_ps = $&second"
+end
+
+* output width at vdd/2 against a 130 ps dip, near the width of the 120 ps terms' dips
+alterparam wdip = 130e-12
+reset
+tran 1p 2n 0 2p
+meas tran supply avg v(vdd) from=0 to=1n
+let half = supply/2
+meas tran top1 max v(out1) from=1n to=2n
+meas tran top2 max v(out2) from=1n to=2n
+if top1 >= 0.9*supply
+  meas tran lead1 when v(out1)=$&half rise=1
+  meas tran trail1 when v(out1)=$&half fall=1
+  let stretch = (trail1-lead1)/1p-130
+  echo "stretch_first_ps = $&stretch"
+else
+  echo "note: position 1 gave no full swing for a 130 ps dip"
+end
+if top2 >= 0.9*supply
+  meas tran lead2 when v(out2)=$&half rise=1
+  meas tran trail2 when v(out2)=$&half fall=1
+  let stretch = (trail2-lead2)/1p-130
+  echo "stretch_second_ps = $&stretch"
+else
+  echo "note: position 2 gave no full swing for a 130 ps dip"
 end
 .endc
 .end
