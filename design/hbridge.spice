@@ -1,45 +1,38 @@
 .subckt hbridge dp dn range_q en outp outn vdd vss
 
-.subckt hbridge_segment d e eb o vdd vss
+.subckt hbridge_segment d e eb o vdd vss units=1
+* a bank of identical unit segments, drawn as units side by side and netlisted as one device each
 * data devices at the pin keep the predriver load down, enables at the rail are four times wider
-xmpe sp eb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10
-xmpd o d sp vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xmnd o d sn vss sg13_lv_nmos w=6u l=0.13u ng=4
-xmne sn e vss vss sg13_lv_nmos w=24u l=0.13u ng=8
+xmpe sp eb vdd vdd sg13_lv_pmos w={units*14u} l=0.13u ng={units*4}
+xmpd o d sp vdd sg13_lv_pmos w={units*3.5u} l=0.13u ng={units}
+xmnd o d sn vss sg13_lv_nmos w={units*2.1u} l=0.13u ng={units}
+xmne sn e vss vss sg13_lv_nmos w={units*8.4u} l=0.13u ng={units*3}
 .ends
 
-* segment enables, a = three segments always on, b = four range segments
+* segment enables, a = seven units always on, b = thirteen range units
 xmeapa eax en vdd vdd sg13_lv_pmos w=1u l=0.13u $ static
 xmeana eax en vss vss sg13_lv_nmos w=0.5u l=0.13u $ static
-xmeap1 ea eax vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ six enable gates, static
-xmean1 ea eax vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ six enable gates, static
-xmeap2 eab ea vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ six enable gates, static
-xmean2 eab ea vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ six enable gates, static
+xmeap1 ea eax vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ a-bank enables of both outputs, static
+xmean1 ea eax vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ a-bank enables of both outputs, static
+xmeap2 eab ea vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ a-bank enables of both outputs, static
+xmean2 eab ea vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ a-bank enables of both outputs, static
 xmebpa ebx en vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand2, static
 xmebpb ebx range_q vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand2, static
 xmebna ebx en ebm vss sg13_lv_nmos w=1u l=0.13u $ nand2, static
 xmebnb ebm range_q vss vss sg13_lv_nmos w=1u l=0.13u $ nand2, static
-xmebp1 eb ebx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ eight enable gates, static
-xmebn1 eb ebx vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ eight enable gates, static
-xmebp2 ebb eb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ eight enable gates, static
-xmebn2 ebb eb vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ eight enable gates, static
+xmebp1 eb ebx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ b-bank enables of both outputs, static
+xmebn1 eb ebx vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ b-bank enables of both outputs, static
+xmebp2 ebb eb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ b-bank enables of both outputs, static
+xmebn2 ebb eb vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ b-bank enables of both outputs, static
 
 * one bank per output, the predrivers already select the polarity
-xoutp1 dp ea eab outp vdd vss hbridge_segment
-xoutp2 dp ea eab outp vdd vss hbridge_segment
-xoutp3 dp ea eab outp vdd vss hbridge_segment
-xoutp4 dp eb ebb outp vdd vss hbridge_segment
-xoutp5 dp eb ebb outp vdd vss hbridge_segment
-xoutp6 dp eb ebb outp vdd vss hbridge_segment
-xoutp7 dp eb ebb outp vdd vss hbridge_segment
-
-xoutn1 dn ea eab outn vdd vss hbridge_segment
-xoutn2 dn ea eab outn vdd vss hbridge_segment
-xoutn3 dn ea eab outn vdd vss hbridge_segment
-xoutn4 dn eb ebb outn vdd vss hbridge_segment
-xoutn5 dn eb ebb outn vdd vss hbridge_segment
-xoutn6 dn eb ebb outn vdd vss hbridge_segment
-xoutn7 dn eb ebb outn vdd vss hbridge_segment
+* 7 of 20 units stay on in the low range. the ratio comes out above the unit count because the
+* load is not much larger than the units' on-resistance: 0.48 at tt, 0.56 at ff_cold and 0.42 to
+* 0.43 at ss with ideal 120 ps predriver pulses, against 0.57, 0.65 and 0.50 with 3 of 7
+xoutp_a dp ea eab outp vdd vss hbridge_segment units=7
+xoutp_b dp eb ebb outp vdd vss hbridge_segment units=13
+xoutn_a dn ea eab outn vdd vss hbridge_segment units=7
+xoutn_b dn eb ebb outn vdd vss hbridge_segment units=13
 
 * wiring, predriver to bridge about 60 um, bridge to pad about 50 um of wide metal
 cwp dp vss 12f
