@@ -170,7 +170,7 @@ Review of the first circuit
    * - R15
      - high
      - The pump's up current is trimmed for tt only, so at ss_hot the static error is about 12 ps and lock never counts.
-     - Not built yet. A replica charge servo and a current servo on the sink were tried and removed (design notes), and the trim was re-centred for the 1:4 control branch at tt. With the currents matched, the charge of an aligned pulse still follows vctrl through the switch thresholds, 19 to 20 ps of static error at the slow lock points.
+     - Not met. A current servo on the sink, four PFD switch drives, a replica pump switched by the overlap of up and dn (four versions) and a rail-switched pump were tried and removed (design notes), and the trim was re-centred for the 1:4 control branch at tt. With the trim the static error runs from -0.9 to 32 ps at tt and from 4.9 to 50 ps at ss_hot over vctrl 0.45 to 0.85 V, because the charge of an aligned pulse follows vctrl through the switch thresholds, and the PFD holds dn about 13 ps longer than up at aligned inputs, which a replica on the overlap pulse cannot see.
      - The pump bench sweeps the aligned drift from 0.45 to 0.85 V at every corner (outside CI). ``lock_cycles`` and the taps bench's ``static_error_ps`` at the slow corners are unmet (pending).
    * - R16
      - medium
@@ -180,7 +180,7 @@ Review of the first circuit
    * - R17
      - high
      - The P and N paths differ node for node, and the net area is 33 to 78 % against 5 %.
-     - The combiner is drawn with mirror-symmetric P and N halves (``doc/layout.rst``). The schematic's pull-ups still differ on nb1, and rewrites of the predriver with identical paths lost or merged lobes (design notes), so the first cut's predriver is kept. Every combiner node carries 81 to 99 fF with both predrivers on the extracted layout, against 40 fF.
+     - The combiner is drawn with mirror-symmetric P and N halves (``doc/layout.rst``). The schematic's pull-ups still differ on nb1, and rewrites of the predriver with identical paths lost or merged lobes (design notes), so the first cut's predriver is kept. Every combiner node carries 81 to 99 fF with both predrivers on the extracted layout, against 40 fF. In the chip at tt the first 60 ps term's lobe leaves the bridge as wide as a 120 ps lobe and the second and seventh lobes come out short, which sets the net area (design notes, net area from the end lobes).
      - ``net_area`` (pending), ``edge_combiner_caps`` on the extracted layout.
    * - R18
      - medium
@@ -201,7 +201,7 @@ Review of the first circuit
      - high
      - Both 60 ps end lobes are lost in the chip at tt, because the combiner nodes carry 60 to 65 fF and the predriver shrinks their narrow dips.
      - The term windows are widened by a falling EC copy 36 ps slower than a rising one at tt, which makes up for the line's rail skew. The dip-width budget is not met (120 ps passed at full swing with a balanced chain).
-     - ``chip.lobes`` at tt. ``benches/predriver_dip.sp`` (run by ``signoff sim``, outside CI) finds the narrowest dip passed at full swing, 90 ps (first position) and 110 ps (second) at tt and 170 and 200 ps at ss_hot, against end-term dips of 86 to 109 ps under half the supply on the extracted layout (``end_term_hold``), so the 0.7 budget is not met. Twenty sizings in three arrangements did not close it (design notes, pending ``predriver_dip_budget``).
+     - ``chip.lobes`` at tt. ``benches/predriver_dip.sp`` (run by ``signoff sim``, outside CI) finds the narrowest dip passed at full swing, 90 ps (first position) and 110 ps (second) at tt, 170 and 200 ps at ss_hot and 50 and 65 ps at ff_cold, against end-term dips of 86 to 109 ps under half the supply on the extracted layout (``end_term_hold``), so the 0.7 budget is not met. Twenty sizings in three arrangements and five arrangements with the select behind the first gates did not close it, and ``sizing/pulse_chain.sp`` shows that eight equal static inverters pass nothing under 90 ps at ss_hot even at fanout 1, so a static predriver that carries the lobe as a pulse cannot meet the budget there (design notes, pending ``predriver_dip_budget``).
    * - R22
      - medium
      - A window with no pulse gave lobes, a centre and a net area from numerical noise.
