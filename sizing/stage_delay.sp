@@ -51,7 +51,7 @@ xs5 p4 n4 p5 n5 vcn vcp vdd 0 delay_stage
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save half vctrl p2 p3 n2 n3
+save half vctrl p2 p3 n2 n3 vsupply#branch
 
 * full control, vctrl at vdd as under preset
 tran 2p 2.3n
@@ -100,5 +100,22 @@ foreach vc 0.35 0.45 0.55 0.65 0.8
 end
 echo "end table"
 echo "stage_rise_fall_worst_ps = $&worst"
+
+* knee of the control (R19): with the line at rest the supply current of the deck is the
+* control's, and the knee is taken where it reaches 90 % of its value at vctrl = vdd
+op
+let vn = 2 * v(half)
+set vn_text = $&vn
+destroy all
+dc vctl 0 $vn_text 0.005
+let isup = -vsupply#branch
+let ifull = isup[length(isup) - 1]
+let i90 = 0.9 * ifull
+let knee = 0
+meas dc knee when isup=$&i90 cross=1
+let ifull_ua = 1e6 * ifull
+echo "control_current_full_ua = $&ifull_ua"
+echo "control_knee90_v = $&knee"
+destroy all
 .endc
 .end
