@@ -1,15 +1,8 @@
 #!/usr/bin/env python3
-"""Table of sizing/stage_candidates.sp from its run.log: python3 sizing/candidates_table.py RUN_LOG
-
-One row per candidate: delay at least control (vctrl 0) and full control (vctrl at vdd), then at
-each swept vctrl the loaded stage delay, its static vdd sensitivity from plus and minus 15 mV and
-the sensitivity of the edge that crosses p2 200 ps after a 15 mV supply step, per stage in fs/mV
-(16 stages make the line, so 19 fs/mV a stage is about the 0.3 ps/mV of ck15). The last columns
-interpolate the same figures at 60 ps, the lock point of the stage.
-"""
+"""Usage: python3 sizing/candidates_table.py RUN_LOG"""
 import sys
 
-CANDS = ["d", "a", "b", "c"]
+CANDIDATES = ["d", "a", "b", "c"]
 
 
 def rows(log):
@@ -18,7 +11,7 @@ def rows(log):
         if line.startswith("cand_row "):
             f = line.split()
             vals = [float(v) for v in f[4:]]
-            found[(f[1], f[2], float(f[3]))] = {x: vals[2 * i:2 * i + 2] for i, x in enumerate(CANDS)}
+            found[(f[1], f[2], float(f[3]))] = {x: vals[2 * i:2 * i + 2] for i, x in enumerate(CANDIDATES)}
     return found
 
 
@@ -27,9 +20,10 @@ def main(log):
     points = sorted({k[0] for k in found if k[1] == "nom" and k[0] not in ("0", "9")}, key=float)
     head = "cand least_ps full_ps " + " ".join(f"d{p} st{p} y{p}" for p in points) + \
         " rise_fall_max_ps vctrl_60ps_v st_60ps y_60ps"
+    # per stage: delay in ps, static and 200 ps step sensitivity in fs/mV, so 19 fs/mV is 0.3 ps/mV on ck15
     print("begin table stage candidates, per stage: delay ps, static and 200 ps step sensitivity fs/mV")
     print(head)
-    for x in CANDS:
+    for x in CANDIDATES:
         def delay(key):
             r = found.get(key, {}).get(x)
             return None if not r or min(r) <= 0 else 0.5e12 * (r[0] + r[1])
