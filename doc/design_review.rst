@@ -160,13 +160,13 @@ Review of the first circuit
    * - R13
      - high
      - The line has almost no range at either end of its control, 52.6 ps at full control at ss_hot and 62.6 ps at least control at ff_cold.
-     - Not built yet. The fixed starve leg and the stage sizes are unchanged.
-     - The sizing tables (full control 53.3 ps at ss_hot, least control 67.9 ps at ff_cold) and the crossing runs (``line_range``: full control 54.8 to 57.4 ps at ss, least control 59.5 to 65.9 ps at ff, ``doc/crossings.rst``) show the range budget missed at both ends (pending).
+     - Not built. A control without the fixed leg (a 100 uA floor leg, a wider vctrl leg and a narrower replica diode) meets the range in the sizing tables, 44.6 and 45.5 ps at full control at ss_hot and ss_cold and 84.5 and 90.1 ps at least control at ff_cold and ss_cold, but it raises the delay slope two to five times, to loop gains of 0.26 to 1.02 with the present pump, and its supply sensitivity is no better, so it is not in design/ (design notes, range met by candidate b).
+     - The sizing tables (full control 53.3 and 55.3 ps at ss_hot and ss_cold, least control 67.9 ps at ff_cold and 75.1 ps at ss_cold, first entries) and the crossing runs (``line_range``: full control 54.8 to 57.4 ps at ss, least control 59.5 to 65.9 ps at ff, ``doc/crossings.rst``) show the range budget missed at both ends (pending).
    * - R14
      - high
      - The open-loop supply sensitivity of ck15 is 0.79 ps/mV at tt, so the ripple shift is 48.5 ps against 15 ps.
-     - Not built yet. The candidates of the plan are not tabulated.
-     - ``ripple_shift`` and the taps bench's sensitivity print (0.62 ps/mV at tt), both unmet (pending).
+     - Not met. The sizing tables compare the committed stage, longer starve devices, a feed-forward leg from vdd into vcp and an ideal 0.98 V line regulator. 200 ps after a supply step the stage at 60 ps moves by 34 to 41 fs/mV at tt and 70 to 99 fs/mV at the ss corners for every candidate, against 19 fs/mV (0.3 ps/mV on ck15), so none is adopted. With the starve gates held by ideal sources the stage still moves by 85 to 95 fs/mV at ss, because at the slow corners the lock point lies only 1.2 to 1.6 times above the delay with the starve devices fully on, and the inner inverters, whose gates swing to vdd, set most of the delay. A regulator has no headroom at 1.08 V (design notes, supply sensitivity candidates).
+     - ``ripple_shift`` and the taps bench's sensitivity print (0.66 ps/mV at tt), both unmet (pending). ``line_open`` at four corners gives -0.23, -1.73, -2.04 and -0.07 ps/mV settled at tt, ss_hot, ss_cold and ff_cold.
    * - R15
      - high
      - The pump's up current is trimmed for tt only, so at ss_hot the static error is about 12 ps and lock never counts.
@@ -191,7 +191,7 @@ Review of the first circuit
      - high
      - Preset holds vctrl at vdd, far above the delay curve's knee, so acquisition alone took about 100 cycles.
      - The pump adds one icp while one PFD pulse outlasts the other by more than about 235 ps, and the control branch runs at 1:4 to shorten the bias lag.
-     - ``lock_cycles`` is 44.1 at tt and 42.0 at ff_cold (chip bench), and the taps bench locks at cycle 27.2 at tt. ff_cold overshoots by 67 ps and the slow corners do not lock (pending).
+     - ``lock_cycles`` is 44.1 at tt and 42.0 at ff_cold (chip bench), and the taps bench locks at cycle 27.2 at tt. ff_cold overshoots by 67 ps and the slow corners do not lock (pending). The control current keeps rising up to vctrl = vdd at every corner (``control_knee90_v`` 0.92 to 1.18 V in the sizing tables), so there is no knee for a preset to track, and the loop gain from ``line_open`` and the pump step is 0.162, 0.052, 0.053 and 0.213 at tt, ss_hot, ss_cold and ff_cold against 0.04 to 0.10, which no single pump current or loop capacitor brings inside the window.
    * - R20
      - medium
      - fire_early from a static flop at ck4 leaves about 75 ps of setup for the ck1 gate flop at ss_cold.
