@@ -39,7 +39,7 @@ def main(run, out):
     right.set_ylim(-40, 2)
     right.set_xlabel("frequency (GHz)")
     right.set_ylabel("energy density (dB)")
-    figure.suptitle("chip bench at tt, schematic", fontsize=9)
+    figure.suptitle("chip bench at tt, extracted edge combiner with schematic blocks", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

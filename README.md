@@ -61,15 +61,15 @@ stands in `signoff/pending` with its reason.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| lobes, worst of four pulses (function_typical, function_corners) | exactly 8 | 8 | 1 | 1 | 8 | chip |
+| lobes, worst of four pulses (function_typical, function_corners) | exactly 8 | 8 | 0 (1 in the high range) | 0 (1 in the high range) | 8 | chip |
 | lock time from reset release (lock_cycles) | at most 150 cycles | 44.1 | 999 (never within 12 ps) | 999 (never within 12 ps) | 42.0 | chip |
 | line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 1.0028 | 1.022 | 1.055 | 0.993 | chip |
 | overshoot of the phase error (loop_stability) | at most 12 ps | 7.3 | 25.0 | 0 | 66.8 | chip |
 | -10 dB bandwidth, worst pulse | at least 1.0 GHz | 1.70 | no pulse | no pulse | 1.69 | chip |
 | -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 4.26 and 4.28 | no pulse | no pulse | 4.30 and 4.31 | chip |
-| 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.16 | no pulse | no pulse | 1.81 | chip |
-| range ratio, lowest and highest | 0.40 to 0.60 | 0.585 and 0.589 | no pulse | no pulse | 0.661 and 0.664 | chip |
-| net area | at most 5 % | 65.2 | no pulse | no pulse | 25.7 | chip |
+| 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.17 | no pulse | no pulse | 1.81 | chip |
+| range ratio, lowest and highest | 0.40 to 0.60 | 0.503 and 0.505 | no pulse | no pulse | 0.586 and 0.588 | chip |
+| net area | at most 5 % | 66.6 | no pulse | no pulse | 26.3 | chip |
 | smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 339 ps | 149 and 378 ps | 147 and 370 ps | 257 and 309 ps | chip |
 | power at 104.2 MHz, high range | at most 9 mW | 8.77 (8.37 of transistors and a 0.4 mW controller estimate) | | | | chip |
 | disabled current | at most 20 uA | 0.068 | | | | idle |
@@ -78,22 +78,29 @@ stands in `signoff/pending` with its reason.
 | vctrl at lock (plan 0.35 to 0.80 V) | | 0.512 V | 0.789 V | | | taps |
 | open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.66 ps/mV | 1.11 ps/mV | | | taps |
 | ripple shift of ck15 | at most 15 ps | 97.4 | 86.9 | no figure (line not tracking) | 46.5 | ripple |
-| loaded stage at full control (plan at most 50 ps) | | | 53.3 ps | | | `make sizing` |
+| loaded stage at full control (plan at most 50 ps at ss) | | | 53.3 ps | 55.3 ps | | `make sizing` |
+| loaded stage at least control (plan at least 72 ps at ff_cold, at most 102 ps at ss_cold) | | | | 75.1 ps | 67.9 ps | `make sizing` |
 | buffer phase margin | at least 60 degrees | 80.4 | 84.8 | 83.8 | 78.9 | cp_loop |
 | output after a cancelled trigger | at most 0.05 V | 68 nV | 36 nV | 33 nV | 89 nV | fire_disable |
 | pulse after re-enable | at least 0.9 V | 1.45 | 0.57 | 0.59 | 1.84 | fire_disable |
 | controller: arm after release, lock after window, restart after harmonic misses | 4, 8 and 2 cycles | 4, 8 and 2 | | | | ctl_cosim |
 | time pb2 stays under half the supply in the 60 ps end term (end_term_hold) | at least 70 ps | 97.9 | 108.8 | 104.9 | 85.6 | edge_combiner_term, extracted layout |
 
-At ss_hot and ss_cold every trigger now fires and every gate closes again,
+At ss_hot and ss_cold every trigger fires and every gate closes again,
 but the predrivers pass almost none of the combiner's dips, so one lobe
-leaves the bridge and the control pulse of the fire_disable bench stays near
-0.6 V. The narrowest dip that a predriver passes at full swing is 90 and
-110 ps at tt and 170 and 200 ps at ss_hot (`signoff sim
-signoff/weaveedge.toml predriver_dip`, outside CI). At the slow corners the
-pump's trim, which holds at tt only, leaves a static phase error over the
-12 ps that counts as locked, and some mismatch samples drift for causes not
-yet traced. The design notes give the cause and the attempts behind each open
+leaves the bridge in the high range and none in the low range, and the
+control pulse of the fire_disable bench stays near 0.6 V. The narrowest dip
+that a predriver passes at full swing is 90 and 110 ps at tt and 170 and
+200 ps at ss_hot (`signoff sim signoff/weaveedge.toml predriver_dip`,
+outside CI), and eight equal static inverters pass no pulse under 90 ps at
+ss_hot at any fanout (`sizing/pulse_chain.sp`), so a static predriver that
+carries the lobe as a pulse cannot serve the slow corners. At the slow
+corners the pump's trim, which holds at tt only, leaves a static phase error
+over the 12 ps that counts as locked, and some mismatch samples drift for
+causes not yet traced. The loop gain per cycle runs from 0.05 at ss to 0.21
+at ff_cold against 0.04 to 0.10, which is behind the overshoot at ff_cold,
+and none of the supply-sensitivity candidates in `sizing/tables.txt` reaches
+0.3 ps/mV at ss. The design notes give the cause and the attempts behind each open
 row, `doc/design_review.rst` the state of every review finding, and
 `doc/crossings.rst` the runs at the crossing corners.
 
