@@ -3,10 +3,10 @@
 .subckt hbridge_segment d e eb o vdd vss units=1
 * a bank of identical unit segments, drawn as units side by side and netlisted as one device each
 * data devices at the pin keep the predriver load down, enables at the rail are four times wider
-xmpe sp eb vdd vdd sg13_lv_pmos w={units*14u} l=0.13u ng={units*4}
-xmpd o d sp vdd sg13_lv_pmos w={units*3.5u} l=0.13u ng={units}
-xmnd o d sn vss sg13_lv_nmos w={units*2.1u} l=0.13u ng={units}
-xmne sn e vss vss sg13_lv_nmos w={units*8.4u} l=0.13u ng={units*3}
+xmpe sp eb vdd vdd sg13_lv_pmos w={units*14u} l=0.13u ng={units*4} $ 7/20 of the former 40u segment, four times the data device
+xmpd o d sp vdd sg13_lv_pmos w={units*3.5u} l=0.13u ng={units} $ 7/20 of the former 10u, so 20 units keep the 70u total and the amplitude
+xmnd o d sn vss sg13_lv_nmos w={units*2.1u} l=0.13u ng={units} $ 7/20 of the former 6u, same predriver load
+xmne sn e vss vss sg13_lv_nmos w={units*8.4u} l=0.13u ng={units*3} $ 7/20 of the former 24u, four times the data device
 .ends
 
 * segment enables, a = seven units always on, b = thirteen range units
@@ -29,6 +29,7 @@ xmebn2 ebb eb vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ b-bank enables of both ou
 * 7 of 20 units stay on in the low range. the ratio comes out above the unit count because the
 * load is not much larger than the units' on-resistance: 0.48 at tt, 0.56 at ff_cold and 0.42 to
 * 0.43 at ss with ideal 120 ps predriver pulses, against 0.57, 0.65 and 0.50 with 3 of 7
+* (sizing/hbridge_ratio.sp, four corners), and 0.50 at tt and 0.59 at ff_cold in the chip bench
 xoutp_a dp ea eab outp vdd vss hbridge_segment units=7
 xoutp_b dp eb ebb outp vdd vss hbridge_segment units=13
 xoutn_a dn ea eab outn vdd vss hbridge_segment units=7

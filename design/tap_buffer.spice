@@ -12,9 +12,10 @@ xcn tck in_b vss vss sg13_lv_nmos w=1.2u l=0.13u $ up to 10 um of flop gate (ck1
 * the gate sits right after the input inverter, where gate_b meets the tap edge one stage in,
 * and the two inverters after it only restore the edge for the combiner load.
 * a term conducts from a rising p-rail copy to a falling n-rail copy. at tt the n-rail clock copy
-* falls about 12 ps before the p-rail copy rises, although the line nodes cross within 0.5 ps,
-* which narrowed every term and lost the 60 ps lobes. the weak nor pull-down makes a falling copy 36 ps slower than a rising one at tt
-* (23 ps at ff_cold, 56 ps at ss_cold), so every term window is that much wider than its taps
+* falls about 12 ps before the p-rail copy rises (fire-line bench), although the line nodes cross
+* within 0.5 ps (open-loop line bench), which narrowed every term and lost the 60 ps lobes.
+* the weak nor pull-down makes a falling copy 36 ps slower than a rising one at tt (23 ps at
+* ff_cold, 56 ps at ss_cold), so every term window is that much wider than its taps
 xgp1 gmid gate_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ nor2, two-high stack
 xgp2 e1 in_b gmid vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ nor2, two-high stack
 xgn1 e1 in_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ nor2, weak for the term windows above
