@@ -76,17 +76,7 @@ xoffn vcn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcn vcn vss cap_cmim w=10u l=10u
 .ends control_c
 
-.subckt tap_load tap vdd vss
-* tap buffer with the loads it has in the macro
-xbuf tap vss eck tck vdd vss tap_buffer
-xec1 vss eck vss vss sg13_lv_nmos w=7u l=0.13u ng=2
-xec2 vss eck vss vss sg13_lv_nmos w=7u l=0.13u ng=2
-xckn vss tck vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xckp vdd tck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-cwire_e eck vss 4f
-cwire_t tck vss 4f
-cwire_tap tap vss 2f
-.ends tap_load
+.include "$ROOT/sizing/tap_load.inc"
 
 * candidate d: the design as committed (design/delay_stage.spice and design/delay_control.spice)
 vts_d ts_d 0 dc -1

@@ -25,17 +25,7 @@ xs1 p0 n0 p1 n1 vcn vcp vdd 0 delay_stage
 xs2 p1 n1 p2 n2 vcn vcp vdd 0 delay_stage
 xs3 p2 n2 p3 n3 vcn vcp vdd 0 delay_stage
 xs4 p3 n3 p4 n4 vcn vcp vdd 0 delay_stage
-.subckt tap_load tap vdd vss
-* tap buffer with the loads it has in the macro
-xbuf tap vss eck tck vdd vss tap_buffer
-xec1 vss eck vss vss sg13_lv_nmos w=7u l=0.13u ng=2
-xec2 vss eck vss vss sg13_lv_nmos w=7u l=0.13u ng=2
-xckn vss tck vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-xckp vdd tck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-cwire_e eck vss 4f
-cwire_t tck vss 4f
-cwire_tap tap vss 2f
-.ends tap_load
+.include "$ROOT/sizing/tap_load.inc"
 xl0p p0 vdd 0 tap_load
 xl0n n0 vdd 0 tap_load
 xl1p p1 vdd 0 tap_load
