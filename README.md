@@ -78,8 +78,8 @@ stands in `signoff/pending` with its reason.
 | vctrl at lock (plan 0.35 to 0.80 V) | | 0.512 V | 0.789 V | | | taps |
 | open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.66 ps/mV | 1.11 ps/mV | | | taps |
 | ripple shift of ck15 | at most 15 ps | 97.4 | 86.9 | no figure (line not tracking) | 46.5 | ripple |
-| loaded stage at full control (plan at most 50 ps at ss) | | | 53.3 ps | 55.3 ps | | `make sizing` |
-| loaded stage at least control (plan at least 72 ps at ff_cold, at most 102 ps at ss_cold) | | | | 75.1 ps | 67.9 ps | `make sizing` |
+| loaded stage at full control (plan at most 50 ps at ss) | | | 53.3 ps | 55.3 ps | | `make sizing` (schematic) |
+| loaded stage at least control (plan at least 72 ps at ff_cold, at most 102 ps at ss_cold) | | | | 75.1 ps | 67.9 ps | `make sizing` (schematic) |
 | buffer phase margin | at least 60 degrees | 80.4 | 84.8 | 83.8 | 78.9 | cp_loop |
 | output after a cancelled trigger | at most 0.05 V | 68 nV | 36 nV | 33 nV | 89 nV | fire_disable |
 | pulse after re-enable | at least 0.9 V | 1.45 | 0.57 | 0.59 | 1.84 | fire_disable |
