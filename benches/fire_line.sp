@@ -3,27 +3,13 @@
 .include "$ROOT/design/dll.spice"
 .param vctl=0.515
 
-vsupply vdd 0 {vdd}
-* bias current from its own supply, so vsupply carries the macro alone
-vbias_supply vbias 0 {vdd}
-ibias vbias ibias 20u
-* the source saturates against its own rail while the macro opens the pin
-dclamp ibias vbias bench_clamp
-.model bench_clamp d(is=1e-15 n=1)
-vref ref_source 0 pulse(0 {vdd} 0.5n 40p 40p 440p 960p)
-rref ref_source ref 50
+.include "$ROOT/benches/macro_supply.inc"
 * en high from the start, so the operating point holds the line running
 ven en_source 0 {vdd}
 ren en_source en 50
 
-* loop held open, the pump disarmed and vctrl set through 1 kohm to the taps bench's lock voltage at tt,
-* which gives a 970 ps line as the locked loop does
-varm arm_source 0 0
-rarm arm_source arm 50
-vpreset preset_source 0 0
-rpreset preset_source preset 50
-vctl_source vctl_node 0 {vctl}
-rctl vctl_node vctrl 1k
+* vctl is the taps bench's lock voltage at tt, which gives a 970 ps line as the locked loop does
+.include "$ROOT/benches/loop_open.inc"
 
 * user logic, launched 100 ps after the ref edges of cycles 3, 5, 7 and 9, which fire cycles 4, 6, 8 and 10
 * (pol 1 high, pol 0 high, pol 1 low, pol 0 low); pol and range_hi move inside each firing cycle
@@ -56,10 +42,10 @@ cpadn outn 0 150f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2)  v(dp) v(dn)
+save v(outp) v(outn) v(xdll.p1) v(xdll.p2) v(xdll.p4) v(xdll.p6) v(xdll.p8) v(xdll.p10) v(xdll.p12) v(xdll.p14) v(xdll.p15) v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2)  v(dp) v(dn)
 tran 2p 12.2n 0 5p
 let vd = v(outp)-v(outn)
-wrdata fire_line.txt vd v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2)  v(dp) v(dn)
+wrdata fire_line.txt vd v(xdll.p1) v(xdll.p2) v(xdll.p4) v(xdll.p6) v(xdll.p8) v(xdll.p10) v(xdll.p12) v(xdll.p14) v(xdll.p15) v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2)  v(dp) v(dn)
 meas tran line_t0 when v(tck0)=0.6 rise=8
 meas tran line_t16 when v(tck16)=0.6 rise=8
 let line_delay_ps = (line_t16 - line_t0)/1p

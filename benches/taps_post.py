@@ -17,18 +17,7 @@ FIRST = 0.5e-9
 
 def tap_edges_after(wave, vdd, start):
     """Rising edges of ck0 to ck16 launched by the first ck0 edge after start."""
-    ck0 = edges.crossings(wave.time, wave["v(xdll.p0)"], vdd / 2)
-    ck0 = ck0[ck0 > start]
-    if ck0.size == 0:
-        raise MeasurementError(f"no ck0 edge after {start * 1e9:.2f} ns")
-    found = [ck0[0]]
-    for tap in range(1, 17):
-        rising = edges.crossings(wave.time, wave[f"v(xdll.p{tap})"], vdd / 2)
-        later = rising[rising > found[-1]]
-        if later.size == 0:
-            raise MeasurementError(f"no ck{tap} edge after ck{tap - 1}")
-        found.append(later[0])
-    return np.array(found)
+    return edges.launched_taps(wave.time, [wave[f"v(xdll.p{tap})"] for tap in range(17)], vdd / 2, start)
 
 
 def ck15_delay(wave, vdd, start):

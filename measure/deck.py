@@ -20,3 +20,12 @@ def cycle_params(deck, names):
             raise MeasurementError(f"{deck}: .param {name} = {values[0]} is not a cycle number")
         found[name] = int(values[0])
     return found
+
+
+def set_params(text, params):
+    """The deck with each named .param line set to its new value; each must appear exactly once."""
+    for name, value in params.items():
+        text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value:.6g}", text, flags=re.M | re.I)
+        if count != 1:
+            raise MeasurementError(f"expected one .param {name}= line, found {count}")
+    return text

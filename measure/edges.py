@@ -66,3 +66,34 @@ def line_delays(tap_edges):
     if not ends:
         raise MeasurementError("no ck16 edge traces back to a ck0 edge")
     return np.array(ends), np.array(delays), np.array(errors)
+
+
+def slope_at(time, value, at):
+    """dV/dt at one instant, from the samples either side of it."""
+    time = np.asarray(time, dtype=float)
+    index = int(np.searchsorted(time, at))
+    if index < 1 or index >= time.size:
+        raise MeasurementError(f"no samples around {at:.4g} s")
+    return (value[index] - value[index - 1]) / (time[index] - time[index - 1])
+
+
+def launched_taps(time, taps, level, start):
+    """Rising edges of ck0 to ck16 launched by the first ck0 edge after start.
+
+    taps holds the 17 tap waveforms in line order; each edge is the first one
+    on its tap after the edge of the tap ahead.
+    """
+    if len(taps) != 17:
+        raise MeasurementError(f"need 17 tap waveforms, have {len(taps)}")
+    ck0 = crossings(time, taps[0], level)
+    ck0 = ck0[ck0 > start]
+    if ck0.size == 0:
+        raise MeasurementError(f"no ck0 edge after {start * 1e9:.2f} ns")
+    found = [ck0[0]]
+    for tap in range(1, 17):
+        rising = crossings(time, taps[tap], level)
+        later = rising[rising > found[-1]]
+        if later.size == 0:
+            raise MeasurementError(f"no ck{tap} edge after ck{tap - 1}")
+        found.append(later[0])
+    return np.array(found)

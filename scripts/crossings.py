@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from corner_header import case_header  # noqa: E402
 from measure import pulse  # noqa: E402
+from measure.deck import set_params  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "weaveedge.limits.toml"
@@ -292,14 +293,6 @@ def build_deck(deck, case, params=None, design=None):
     return set_params(text, params or {})
 
 
-def set_params(text, params):
-    for name, value in params.items():
-        text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value:.6g}", text, flags=re.M | re.I)
-        if count != 1:
-            raise RuntimeError(f"expected one .param {name}= line, found {count}")
-    return text
-
-
 def run_bench(bench, case, rundir, cells, deck):
     result = Result(bench.name, case)
     try:
@@ -357,7 +350,7 @@ def run_all(benches, cases, out, design, earlier=()):
                 try:
                     decks[(bench.name, name)] = build_deck(ROOT / "benches" / f"{bench.name}.sp", by_name[name],
                                                            design=design)
-                except (OSError, RuntimeError, ValueError) as error:
+                except (OSError, RuntimeError, ValueError, MeasurementError) as error:
                     results.append(Result(bench.name, by_name[name], status=f"not run: {error}", design=design.label))
     kept = [r for r in earlier if (r.bench, r.case.name) not in decks]
     results += kept
@@ -380,7 +373,7 @@ def run_all(benches, cases, out, design, earlier=()):
                 continue
             try:
                 decks[(bench.name, case.name)] = set_params(decks[(bench.name, case.name)], {"vctl": vctl})
-            except RuntimeError as error:
+            except MeasurementError as error:
                 results.append(Result(bench.name, case, status=f"not run: {error}", design=design.label))
                 continue
             ready.append((bench, case))

@@ -121,5 +121,5 @@ def test_param_must_be_set_once(tmp_path):
     deck.write_text("title\n.param vctl=0.515\nv1 a 0 {vctl}\n.end\n")
     text = crossings.build_deck(deck, SS, {"vctl": 0.61234})
     assert ".param vctl=0.61234\n" in text and "0.515" not in text
-    with pytest.raises(RuntimeError, match="found 0"):
+    with pytest.raises(MeasurementError, match="found 0"):
         crossings.build_deck(deck, SS, {"vdd_trim": 1.0})

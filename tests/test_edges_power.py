@@ -163,3 +163,16 @@ def test_good_wrdata(tmp_path):
     wave = read_wrdata(Path(__file__).parent / "cases" / "good.txt")
     assert list(wave.columns) == ["v(outp)", "v(outn)"]
     assert wave["v(outp)"][1] == pytest.approx(0.25)
+
+
+def test_launched_taps_follow_the_line():
+    # taps 60 ps apart, ck0 crossing mid-rail 110 ps into each period
+    time = ramp_clock(0.0, cycles=3)[0]
+    taps = [ramp_clock(100e-12 + 60e-12 * tap, cycles=3)[1] for tap in range(17)]
+    found = edges.launched_taps(time, taps, 0.6, 0.5e-9)
+    assert (found - found[0]) * 1e12 == pytest.approx(60.0 * np.arange(17), abs=0.5)
+    assert found[0] == pytest.approx(1.07e-9, abs=1e-12)
+    with pytest.raises(MeasurementError, match="17"):
+        edges.launched_taps(time, taps[:16], 0.6, 0.5e-9)
+    with pytest.raises(MeasurementError, match="ck0"):
+        edges.launched_taps(time, taps, 0.6, 2.4e-9)
