@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .edges import crossings, slope_at
 from .waveform import MeasurementError, resample
 
 STEP = 0.5e-12
@@ -149,7 +150,15 @@ def _edge_frequency(frequency, level_db, start, step):
 
 def band_10db(time, value):
     """-10 dB band edges around the spectral peak: (low, high, centre, width) in Hz."""
-    frequency, density = spectrum(time, value)
+    return band_edges(*spectrum(time, value))
+
+
+def band_edges(frequency, density):
+    """The same band of an energy or power density given on a frequency grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 3 or frequency.shape != density.shape or not np.all(np.isfinite(density)):
+        raise MeasurementError("spectrum grid and density do not match")
     peak = int(np.argmax(density[1:])) + 1
     if density[peak] <= 0:
         raise MeasurementError("empty spectrum")
@@ -209,3 +218,55 @@ def pulse_set(pulses):
             figures["range_ratio_min"] = min(ratios)
             figures["range_ratio_max"] = max(ratios)
     return figures, notes
+
+
+# a Gaussian step's 10 to 90 % time is 2.563 sigma, and its midpoint slope is height / (sigma sqrt(2 pi))
+GAUSS_10_90_PER_SLOPE = 2.5631 / np.sqrt(2 * np.pi)
+
+
+@dataclass
+class EdgeProfile:
+    instants: np.ndarray
+    transitions: np.ndarray
+    heights: np.ndarray
+
+
+def edge_profile(time, value, lobes_expected=8):
+    """Edges of a pulse of alternating lobes, as steps between the lobe peaks.
+
+    Each edge lies where the waveform crosses halfway between the peaks on
+    either side of it (zero before the first lobe and after the last). Its
+    transition is the 10 to 90 % time of a Gaussian step with the same
+    height and midpoint slope. A lobe's height is its area over the time
+    between its two edges, so the lobe's area is kept.
+    """
+    time, value = _check_pulse(time, value)
+    found = lobes(time, value)
+    if len(found) != lobes_expected:
+        raise MeasurementError(f"{len(found)} lobes, expected {lobes_expected}")
+    grid, wave = resample(time, value, STEP)
+    peaks = [grid[0]]
+    for lobe in found:
+        inside = (grid >= lobe.start) & (grid <= lobe.stop)
+        peaks.append(grid[inside][np.argmax(np.abs(wave[inside]))])
+    peaks.append(grid[-1])
+    levels = [0.0] + [l.peak for l in found] + [0.0]
+
+    instants, transitions = [], []
+    for index in range(lobes_expected + 1):
+        before, after = levels[index], levels[index + 1]
+        keep = (grid >= peaks[index]) & (grid <= peaks[index + 1])
+        middle = 0.5 * (before + after)
+        at = crossings(grid[keep], wave[keep], middle, rising=after > before)
+        if at.size == 0:
+            raise MeasurementError(f"edge {index} never crosses {middle:.3g} V")
+        # nearest the lobe: the last crossing before the first one, the first crossing after the others
+        instant = at[-1] if index == 0 else at[0]
+        slope = abs(slope_at(grid, wave, instant))
+        if slope <= 0:
+            raise MeasurementError(f"edge {index} has no slope")
+        instants.append(instant)
+        transitions.append(GAUSS_10_90_PER_SLOPE * abs(after - before) / slope)
+    instants = np.array(instants)
+    heights = np.array([abs(l.area) for l in found]) / np.diff(instants)
+    return EdgeProfile(instants, np.array(transitions), heights)

@@ -1,0 +1,1 @@
+"""Spectrum model of the weaveedge pulse from block parameters."""
