@@ -1,5 +1,6 @@
 """Figures of the chip bench from chip.txt in the run folder."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,7 +16,7 @@ from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 PERIOD = 960e-12
 REF_START = 0.5e-9
 RELEASE = 1.0e-9
-CONTROLLER_MW = 0.4
+CONTROLLER_POWER = Path(__file__).resolve().parent.parent / "flow" / "controller" / "power_mw.txt"
 
 # firing flops and gate flops as (name, clock, data)
 FLOPS = [
@@ -37,6 +38,22 @@ def fire_cycles(deck):
     names = [f"fire{k}" for k in range(1, 5)]
     found = cycle_params(deck, names)
     return [found[name] for name in names]
+
+
+def controller_mw(path=CONTROLLER_POWER):
+    """The routed controller's power, recorded from the flow's report."""
+    if not path.is_file():
+        raise MeasurementError(f"missing {path}")
+    found = re.findall(r"^power_mw = (\S+)$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"{path} must hold one 'power_mw = X' line")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: {found[0]!r} is not a number") from None
+    if not 0 < value < 100:
+        raise MeasurementError(f"{path}: {value} mW is out of range")
+    return value
 
 
 def cycle_start(cycle):
@@ -116,8 +133,11 @@ def main():
             raise MeasurementError("the first pulse must be high range and alone in its ten cycles")
         transistors_mw = 1e3 * power.mean_power(wave.time, supply, vdd, cycle_start(first - 3), 10, PERIOD)
         show("power_blocks_mw", transistors_mw)
-        print(f"note: power_mw adds the controller's budget of {CONTROLLER_MW} mW, an estimate until the flow reports it")
-        show("power_mw", transistors_mw + CONTROLLER_MW)
+        controller = controller_mw()
+        show("power_controller_mw", controller)
+        print(f"note: power_mw adds the routed controller's {controller:.3g} mW from the flow's report "
+              f"({CONTROLLER_POWER.relative_to(CONTROLLER_POWER.parents[2])})")
+        show("power_mw", transistors_mw + controller)
     except MeasurementError as error:
         print(f"note: no power figure: {error}")
 

@@ -45,8 +45,23 @@ module dll_controller #(
     end
   end
 
+  // locked in the window with every counter saturated or cleared, no register
+  // changes at the next edge, so the clock stops until an input moves
+  logic settled;
+  logic clock_enable;
+  logic clk_gated;
+  assign settled = arm && locked_once && lock && hit_count == LOCK_CYCLES - 1
+                && miss_count == '0 && harmonic_count == '0;
+  assign clock_enable = !(settled && in_window);
+
+  dll_controller_clock_gate clock_gate (
+    .clk(clk_ctl),
+    .enable(clock_enable),
+    .clk_gated(clk_gated)
+  );
+
   // start-up from preset
-  always_ff @(posedge clk_ctl or negedge clear_n) begin
+  always_ff @(posedge clk_gated or negedge clear_n) begin
     if (!clear_n) begin
       start_count <= '0;
       preset <= 1'b1;
@@ -66,7 +81,7 @@ module dll_controller #(
   end
 
   // lock window and restart counters
-  always_ff @(posedge clk_ctl or negedge clear_n) begin
+  always_ff @(posedge clk_gated or negedge clear_n) begin
     if (!clear_n) begin
       hit_count <= '0;
       miss_count <= '0;
@@ -74,7 +89,11 @@ module dll_controller #(
       acquire_count <= '0;
       locked_once <= 1'b0;
       lock <= 1'b0;
-    end else if (!arm || restart) begin
+    end else if (!arm) begin
+      // a restart does not clear these, to keep the late inputs off most of the
+      // registers. arm is low from the restart edge on, which clears them one
+      // edge later, before they are read, and lock falls at the restart edge at
+      // the latest, because every restart follows at least two misses
       hit_count <= '0;
       miss_count <= '0;
       harmonic_count <= '0;
@@ -104,6 +123,31 @@ module dll_controller #(
       end
     end
   end
+
+endmodule
+
+// the kit's gate cell in synthesis, the same latch and AND in simulation
+module dll_controller_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic clk_gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (
+    .CLK(clk),
+    .GATE(enable),
+    .GCLK(clk_gated)
+  );
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk)
+      enable_latched = enable;
+
+  assign clk_gated = clk & enable_latched;
+`endif
 
 endmodule
 
