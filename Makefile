@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/weaveedge.toml
-# six parallel runs: with eight at once a taps run took 248 s of cpu against 175 s with three at once
-JOBS ?= 6
+# four parallel runs: with eight at once a taps run took 248 s of cpu against 175 s with three at once
+JOBS ?= 4
 
-.PHONY: test unit rtl layout signoff pulse sizing harmonic crossings clean
+.PHONY: test unit rtl layout signoff pulse sizing harmonic crossings controller-power datasheet clean
 
 test: unit rtl signoff
 
@@ -39,6 +39,13 @@ harmonic: rtl
 
 crossings: rtl
 	$(PYTHON) scripts/crossings.py
+
+controller-power:
+	$(PYTHON) scripts/flow.py --record
+
+datasheet:
+	$(PYTHON) scripts/block_areas.py doc/block_areas.rst
+	$(PYTHON) scripts/datasheet.py build/signoff doc
 
 clean:
 	rm -rf build runs
