@@ -54,13 +54,13 @@ First review of the plan
      - en and rst_n clear the controller asynchronously, preset holds vctrl at
        vdd while disabled, and a harmonic sampler (ck8 at the line input edge)
        flags a lock at twice the period.
-     - Chip bench starts from en rising. ``ctl_cosim`` rows show the asynchronous clear. The run near twice the period (``make harmonic``, see the harmonic start document) could not reach twice the period at tt, so the restart is not shown (pending).
+     - Chip bench starts from en rising. ``ctl_cosim`` rows show the asynchronous clear between transistor stages. The controller's testbench (``logic_bench``) drives en and rst_n low during preset, acquisition and lock and between clock edges, and checks that preset, arm and lock clear at once, and it shows the restart after two cycles that read twice the period. The run near twice the period (``make harmonic``, see the harmonic start document) cannot reach twice the period on transistors (R18).
    * - R6
      - high
      - A controller on the 960 ps clock misses slow-corner timing, and its
        late arm could pair the wrong PFD edges.
      - The controller runs on ck0 / 2 and the PFD retimes arm at ck8.
-     - The PFD retime is exercised by every chip run. ``flow_slack_slow`` waits for the flow script (pending), and the chip bench at ss_hot does not lock in the first cut (pending).
+     - The PFD retime is exercised by every chip run. ``flow_slack_slow`` and ``flow_slack_fast`` time the routed controller at 1920 ps with a 5 % derate (``scripts/flow.py``), and the chip bench at ss_hot does not lock in the first cut (pending).
    * - R7
      - high
      - pol and range_hi sampled every cycle could flip the bridge inside a
@@ -185,8 +185,8 @@ Review of the first circuit
    * - R18
      - medium
      - The line never reaches twice the period, so the harmonic restart cannot be run on transistors.
-     - The restart belongs to the controller's logic bench, which is not built yet. The crossing runs record the line at least control: 76.5 ps a stage (1.28 periods) at the slowest case, so twice the period is out of reach.
-     - ``line_range`` in ``doc/crossings.rst``. The logic bench is pending (``controller_logic``, ``harmonic_restart``).
+     - The restart belongs to the controller's logic bench. The crossing runs record the line at least control: 76.5 ps a stage (1.28 periods) at the slowest case, so twice the period is out of reach.
+     - ``line_range`` in ``doc/crossings.rst``, and the logic bench (``logic_bench``), whose behavioural line reads twice the period on demand and checks the restart after two such cycles once locked and none before the first lock.
    * - R19
      - high
      - Preset holds vctrl at vdd, far above the delay curve's knee, so acquisition alone took about 100 cycles.
