@@ -1,13 +1,5 @@
 # one library corner at a time, as sign-off times it
-read_liberty $::env(CONTROLLER_LIBERTY)
-read_verilog $::env(CONTROLLER_NETLIST)
-link_design dll_controller
-read_spef $::env(CONTROLLER_SPEF)
-set ::clock_tree_built 1
-read_sdc $::env(CONTROLLER_SDC)
-
-# set_load after read_spef is timed wrongly until the spef is read again
-read_spef $::env(CONTROLLER_SPEF)
+source [file join [file dirname [info script]] read_design.tcl]
 
 # timing
 check_setup -verbose

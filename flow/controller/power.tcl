@@ -1,11 +1,5 @@
 # power at typical, from a steady-lock simulation or at an assumed activity
-read_liberty $::env(CONTROLLER_LIBERTY)
-read_verilog $::env(CONTROLLER_NETLIST)
-link_design dll_controller
-read_spef $::env(CONTROLLER_SPEF)
-set ::clock_tree_built 1
-read_sdc $::env(CONTROLLER_SDC)
-read_spef $::env(CONTROLLER_SPEF)
+source [file join [file dirname [info script]] read_design.tcl]
 
 if {[info exists ::env(CONTROLLER_VCD)]} {
   read_vcd -scope controller_activity/dut $::env(CONTROLLER_VCD)
