@@ -1,11 +1,4 @@
-"""Spectrum model against the transistors at one corner, run by signoff as the model bench.
-
-Block runs give the model its parameters: the open line trimmed to one
-period for the tap intervals, one delay stage's .noise for the jitter, and
-the pulse path behind the open line for each edge's offset and transition
-and each lobe's height. The top level then fires one pulse with its loop
-started at the same lock voltage, and the two -10 dB centres are compared.
-"""
+"""Spectrum model against the top level's pulse at one corner, the model bench of signoff."""
 import os
 import re
 import resource

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Figures and plots of doc/datasheet.rst from one signoff run: datasheet.py [BUILD] [DOC]
-
-Reads the values and run folders that `signoff run` leaves under
-BUILD/signoff (default build/signoff) and writes doc/datasheet_figures.rst,
-doc/datasheet_pulse.png and doc/datasheet_taps.png.
-"""
+"""Figure table and plots of the datasheet from one signoff run: datasheet.py [BUILD] [DOC]"""
 import csv
 import sys
 import tomllib

@@ -9,6 +9,8 @@ period, a pseudo-NMOS edge combiner turns them into two pulse trains, and an
 H-bridge of tri-state inverters drives their difference with the commanded
 polarity in one of two amplitude ranges.
 
+The reference manual of the macro is the datasheet, `doc/datasheet.rst`.
+
 ## Block diagram
 
 ```
@@ -113,16 +115,20 @@ makes the same run and plot).
 ## Set-up
 
 ```
-make pulse      # chip bench at tt, then doc/pulse_tt.png with the pulse and its spectrum
-make layout     # draws the edge combiner into build/layout/edge_combiner.gds
-make test       # what CI runs: unit tests, the controller build, then signoff run of both configurations
-make crossings  # the shortest bench of each block at the crossing corners, outside CI
+make pulse             # chip bench at tt, then doc/pulse_tt.png with the pulse and its spectrum
+make layout            # draws the edge combiner into build/layout/edge_combiner.gds
+make test              # what CI runs: unit tests, the controller build, then signoff run of both configurations
+make crossings         # the shortest bench of each block at the crossing corners, outside CI
+make controller-power  # the controller through the OpenROAD flow, recording its power in flow/controller/power_mw.txt
+make datasheet         # the datasheet's figure table and plots from the signoff run under build/signoff
 ```
 
 `make sizing` writes the gm/ID and stage-delay tables at the four corners to
 `sizing/tables.txt` (committed with its generator), and `make harmonic` runs the start near twice the
 period that is described in `doc/harmonic_start.rst`. `make crossings` writes
 its tables under `runs/crossings`, and `doc/crossings.rst` records them.
+`make datasheet` also writes `doc/block_areas.rst`, and its outputs are
+committed with their generators.
 
 ## Layout
 
@@ -141,24 +147,27 @@ and the extracted capacitance of each combiner node.
 The project needs ngspice 45 with its XSPICE code models and the Icarus
 d_cosim interface (ivlng), Icarus Verilog, Python 3 with NumPy, pytest and
 Matplotlib and gdstk, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic
-and netgen (which signoff runs for DRC, extraction and LVS), and `signoff`, the
-sign-off command that judges the benches against the specification's
-limits. Only SIGNOFF PASS on the last line of `signoff run` is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
-which lists every limit not yet met and every part of the specification not
-yet built, with its reason.
+and netgen (which signoff runs for DRC, extraction and LVS), Yosys, OpenROAD
+and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME` (for the
+controller's flow), and `signoff`, the sign-off command that judges the
+benches against the specification's limits. Only SIGNOFF PASS on the last
+line of `signoff run` is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`, which lists every limit not yet met and
+every part of the specification not yet built, with its reason.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | design | one SPICE subcircuit per block, the DLL level, the controller's cosimulation wrapper and the top level |
+| model | the spectrum model: pulse spectrum from tap intervals, lobe heights, edges and jitter, and the FCC indoor mask |
+| flow | the controller's OpenROAD flow configuration, constraints and activity testbench, and its recorded power |
 | layout | the gdstk script of the edge combiner and its plot |
-| rtl | the DLL controller |
+| rtl | the DLL controller, and in rtl/tb its self-checking testbench and reset test |
 | sizing | decks that generate the gm/ID and delay tables |
 | benches | ngspice testbenches and their Python post scripts |
 | measure | pulse, lock, edge, power and flop-margin measurements used by the post scripts |
-| scripts | the deck runner, the corner headers, the crossings runner and the pulse plot |
+| scripts | the deck runner, the corner headers, the crossings runner, the pulse plot, the logic bench, the flow script and the datasheet generators |
 | tests | unit tests of the measurements, with their inputs in tests/cases and planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
 | doc | design review, design notes, the layout, the crossings, the harmonic start run and plots |
