@@ -122,7 +122,7 @@ def power(work, results, vcd=None):
     text, log = corner(work, results, "typ", "power.tcl", extra, label)
     total = number(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, log.name)
 
-    # A clock pin behind a gate that keeps the clock's own activity would
+    # a clock pin behind a gate that keeps the clock's own activity would
     # count the stopped tree as running, so the simulation is not trusted then.
     pins = re.findall(r"^clock_pin (\S+) (\S+) (\S+) (\S+)$", text, re.MULTILINE)
     if not pins:
@@ -163,7 +163,7 @@ def main():
     except KeyError as missing:
         raise FlowError(f"no {missing} in {logs / '6_report.json'}")
 
-    # Slack comes from a fresh OpenSTA run on the final netlist and SPEF with
+    # slack comes from a fresh OpenSTA run on the final netlist and SPEF with
     # one corner's Liberty loaded, not from the flow's mixed-corner session.
     slack = {}
     for name in ("slow", "fast"):
