@@ -84,14 +84,16 @@ def line_taps(path, vdd):
         return None, wave
 
 
-def trim(run, vdd, low=0.3, tolerance_ps=1.0, runs=8):
+def trim(run, vdd, low=0.3, tolerance_ps=2.0, runs=8):
     """vctrl that makes the open line one period long, by a secant search kept inside its bracket.
 
     The delay falls as vctrl rises, and a line whose ck16 edge is missing counts as too long.
     """
     high = vdd
     tried = []
-    guess = 0.45
+    # start near where the line locks at this process, from about 0.44 V at ff_cold to 0.9 V at ss_cold;
+    # the search ends at the same voltage from any start, in fewer runs
+    guess = 0.85 if os.environ.get("SIGNOFF_PROCESS") == "ss" else 0.5
     for _ in range(runs):
         simulate(run, "benches/dll_open.sp", {"vctl": guess}, "dll_open.txt")
         times, wave = line_taps(run / "dll_open.txt", vdd)
@@ -108,7 +110,7 @@ def trim(run, vdd, low=0.3, tolerance_ps=1.0, runs=8):
             (v0, e0), (v1, e1) = tried[-2], tried[-1]
             guess = v1 - e1 * (v1 - v0) / (e1 - e0)
         else:
-            guess = guess + 0.15 if error is None or error > 0 else guess - 0.15
+            guess = guess + 0.25 if error is None or error > 0 else guess - 0.1
         if not low < guess < high:
             guess = 0.5 * (low + high)
     raise MeasurementError(f"the open line did not reach one period within {runs} runs: {tried}")

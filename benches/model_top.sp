@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.vctrl) v(xdut.xdll.p0) v(xdut.xdll.p16)
-tran 2p 16.8n 0 5p
+tran 2p 16.8n 0 10p
 let vd = v(outp)-v(outn)
 wrdata top.txt vd v(xdut.vctrl) v(xdut.xdll.p0) v(xdut.xdll.p16)
 .endc
