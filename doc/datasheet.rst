@@ -125,15 +125,16 @@ Main curves
    other blocks schematic) and the average power density of the high-range
    pulse at 104.2 MHz with random polarity into 100 ohm and a 0 dBi antenna,
    against the FCC indoor UWB mask (47 CFR 15.517(c)), with the model's
-   density at the same corner. At ss_hot and ss_cold no pulse leaves the
-   bridge, so those rows show the pins' residue only.
+   density at the same corner. At ss_hot and ss_cold only one lobe leaves
+   the bridge in the high range, and the model has no parameters there.
 
 .. figure:: datasheet_taps.png
 
    The 16 tap intervals of the taps bench (schematic) at each corner, the
    nominal run in black and the six mismatch samples in colour, against the
-   48 to 72 ps band. A run whose line is not locked by the measured cycle is
-   left out and counted below the curves.
+   48 to 72 ps band. A run whose line is not locked by the measured cycle
+   prints no spacing and is left out, and the count below the curves says
+   how many runs remain.
 
 .. figure:: edge_combiner_layout.png
 
@@ -154,10 +155,14 @@ analysis. The same bench fires one pulse of the top level, with the loop
 started at the trimmed control voltage and the controller held in its locked
 state, and compares the two -10 dB centres (``model_agreement``). It also
 prints the share of energy in 3.1 to 5 GHz and the smallest margin to the FCC
-indoor mask at 104.2 MHz in each range. Both margins are negative at tt: the
-average density of the first circuit lies above the mask at 0.96 GHz, where
-the mask falls to -75.3 dBm/MHz. No limit of the specification covers the
-mask.
+indoor mask at 104.2 MHz in each range, for a 0 dBi antenna and random
+polarity. In the CI run named in the README both margins are negative, -26.6
+and -19.7 dB at tt, where the model's density lies above the mask at
+0.96 GHz, the edge of the band that is held to -75.3 dBm/MHz, and the
+chip's own pulse also lies about 3 dB above the -41.3 dBm/MHz limit near
+4.2 GHz in the high range (pulse plot above). No limit of the specification
+covers the mask, so a product that must meet it needs a lower pulse rate or
+amplitude, or less energy near 1 GHz.
 
 Controller
 ----------
@@ -176,6 +181,7 @@ Area
 
 The edge combiner is drawn, and its area comes from the layout. Every other
 analog block is estimated from its netlist. The controller's figures come
-from the flow.
+from the flow in the same CI run: 154 cells with 2478.5 um2 of cell area,
+fill cells aside, at 35 % core utilisation.
 
 .. include:: block_areas.rst

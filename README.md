@@ -52,14 +52,15 @@ d_cosim (Icarus) inside `design/controller.spice`.
 
 ## Results
 
-Every figure below was printed by `signoff run` in a clean clone of this
-landing, the run that `make test` makes in CI. The chip, fire_disable and
-pulse figures simulate the drawn edge combiner's extracted netlist
-(capacitance only) with every other block as a schematic with estimated wire
-loads. The DLL benches (taps, ripple, idle, cp_loop, ctl_cosim) contain no
-drawn block. function_typical, the eight-lobe pulse of the whole circuit at
-tt, is met. Every limit that is missed, or not yet shown at every corner,
-stands in `signoff/pending` with its reason.
+Every figure below was printed by `signoff run` in a clean clone of commit
+391c680, the run that `make test` makes in CI (stock ngspice, empty HOME).
+Every bench that holds the edge combiner simulates its drawn layout's
+extracted netlist (capacitance only), and every other block is a schematic
+with estimated wire loads. The model figures come from the model bench, the
+controller figures from its RTL and its routed netlist. function_typical,
+the eight-lobe pulse of the whole circuit at tt, is met. Every limit that is
+missed, or not yet shown at every corner, stands in `signoff/pending` with
+its reason. The datasheet gives every row at every corner from the same run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -73,7 +74,7 @@ stands in `signoff/pending` with its reason.
 | range ratio, lowest and highest | 0.40 to 0.60 | 0.503 and 0.505 | no pulse | no pulse | 0.586 and 0.588 | chip |
 | net area | at most 5 % | 66.6 | no pulse | no pulse | 26.3 | chip |
 | smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 339 ps | 149 and 378 ps | 147 and 370 ps | 257 and 309 ps | chip |
-| power at 104.2 MHz, high range | at most 9 mW | 8.77 (8.37 of transistors and a 0.4 mW controller estimate) | | | | chip |
+| power at 104.2 MHz, high range | at most 9 mW | 8.39 (8.38 of transistors and 0.008 mW of the routed controller from the flow) | | | | chip, flow |
 | disabled current | at most 20 uA | 0.068 | | | | idle |
 | tap intervals, nominal | 48 to 72 ps | 57.9 to 61.3 | 59.7 to 61.1 | not locked by cycle 28 | not locked by cycle 28 | taps |
 | tap intervals, six mismatch samples | 48 to 72 ps | 56.1 to 64.9 in the 4 samples locked by cycle 28 | 56.2 to 65.2 in the 4 samples locked by cycle 28 | none locked | none locked | taps |
@@ -86,7 +87,22 @@ stands in `signoff/pending` with its reason.
 | output after a cancelled trigger | at most 0.05 V | 68 nV | 36 nV | 33 nV | 89 nV | fire_disable |
 | pulse after re-enable | at least 0.9 V | 1.45 | 0.57 | 0.59 | 1.84 | fire_disable |
 | controller: arm after release, lock after window, restart after harmonic misses | 4, 8 and 2 cycles | 4, 8 and 2 | | | | ctl_cosim |
+| model -10 dB centre against the top level's pulse (model_agreement) | at most 5 % | 0.97 (4.217 against 4.259 GHz) | no pulse | no pulse | 2.40 (4.248 against 4.353 GHz) | model |
+| lobes of the top level's pulse that the model is held to | exactly 8 | 8 | | | | model |
+| energy in 3.1 to 5 GHz (stretch) | at least 60 % | 74.6 | no pulse | no pulse | 83.9 | model |
+| margin to the FCC indoor mask at 104.2 MHz, high and low range (printed) | | -26.6 and -19.7 dB at 0.96 GHz | | | -24.7 and -19.4 dB at 1.61 GHz | model |
+| controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | | | | logic (RTL) |
+| routed controller: slack at the slow and fast corners, route violations | at least 0, at least 0, 0 | 0.170 ns, 0.087 ns, 0 | | | | flow |
 | time pb2 stays under half the supply in the 60 ps end term (end_term_hold) | at least 70 ps | 97.9 | 108.8 | 104.9 | 85.6 | edge_combiner_term, extracted layout |
+
+The model bench was made cheaper after that run (a closer start and a looser
+end for its trim of the open line, and the chip bench's 10 ps step limit on
+its pulse runs). A run of that bench alone on the final commit
+(`signoff sim signoff/weaveedge.toml model`, stock ngspice) gives
+model_agreement 0.75 % at tt (4.219 against 4.251 GHz) and 2.68 % at
+ff_cold (4.246 against 4.363 GHz), still 8 lobes at tt, and no figure at the
+slow corners. The CI run took 236.5 CPU minutes against a budget of 200,
+which stands in `signoff/pending` with the cuts made since.
 
 At ss_hot and ss_cold every trigger fires and every gate closes again,
 but the predrivers pass almost none of the combiner's dips, so one lobe
