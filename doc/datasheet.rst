@@ -61,13 +61,15 @@ Timing of trig, pol and range_hi
 
 trig, pol and range_hi are launched by the user's logic on a ref rising edge
 and must settle within 200 ps of it. They are sampled at the ck4 clock copy,
-about 400 ps after the ref edge at tt. trig must be high for exactly one
+which rises 560 ps after the ref edge at tt (chip bench, tt, in the CI run
+named in the README). trig must be high for exactly one
 reference cycle, and the cycle after it is the firing cycle. pol and
 range_hi are loaded only in a cycle where trig is sampled high, so they may
 change at any other time, the firing cycle included. Triggers must be at
 least two reference cycles apart, and a trigger while a window is open is
-ignored. The pulse leaves the pins about 1.3 ns after the ref edge that starts
-the firing cycle and lasts about 0.9 ns.
+ignored. At tt the first lobe leaves the pins 0.70 ns after the ref edge
+that starts the firing cycle and the last lobe ends 1.61 ns after it, for
+each of the four pulses of the chip bench in that run.
 
 Operating modes
 ---------------
