@@ -3,7 +3,7 @@ CONFIG := signoff/weaveedge.toml
 # four parallel runs: with eight at once a taps run took 248 s of cpu against 175 s with three at once
 JOBS ?= 4
 
-.PHONY: test unit rtl layout signoff pulse sizing harmonic crossings controller-power datasheet clean
+.PHONY: test unit rtl layout signoff pulse pulse-mismatch sizing harmonic crossings controller-power datasheet clean
 
 test: unit rtl signoff
 
@@ -30,6 +30,10 @@ signoff: rtl layout
 pulse: rtl layout
 	signoff sim $(CONFIG) chip --corner tt --samples 0
 	$(PYTHON) scripts/plot_pulse.py build/signoff/weaveedge.sim.chip/spec/chip/tt doc/pulse_tt.png
+
+# the chip bench at typical in four mismatch samples, too long for CI
+pulse-mismatch: rtl layout
+	signoff run -j $(JOBS) sweeps/pulse_mismatch.toml
 
 sizing:
 	sizing/run_tables.sh
