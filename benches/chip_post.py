@@ -61,8 +61,8 @@ def cycle_start(cycle):
 
 
 def pulse_window(wave, cycle):
-    # the pulse leaves the bridge about 1.3 ns after its ref edge, so the window runs into the next cycle
-    return wave.window(cycle_start(cycle) - 0.1e-9, cycle_start(cycle + 1) + 0.7e-9)
+    # the last lobe ends up to about 1.7 ns after the firing cycle's ref edge, so the window runs into the next cycle
+    return wave.window(cycle_start(cycle) - 0.1e-9, cycle_start(cycle + 1) + 0.8e-9)
 
 
 def show(name, value):

@@ -20,7 +20,8 @@ def main():
     measured = []
     for cycle, first_negative, high in PULSES:
         start = REF_START + cycle * PERIOD
-        window = wave.window(start - 0.1e-9, start + PERIOD + 0.7e-9)
+        # the last lobe ends up to about 1.7 ns after the firing cycle's ref edge
+        window = wave.window(start - 0.1e-9, start + PERIOD + 0.8e-9)
         measured.append((first_negative, high, window.time, window["vd"]))
     figures, notes = pulse.pulse_set(measured)
     for note in notes:

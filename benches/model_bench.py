@@ -35,8 +35,8 @@ def cycle_start(cycle):
 
 
 def pulse_window(wave, cycle):
-    # the last lobe ends about 1.6 ns after the firing cycle's ref edge at tt, so the window runs into the next cycle
-    start, stop = cycle_start(cycle) - 0.1e-9, cycle_start(cycle + 1) + 0.7e-9
+    # the last lobe ends up to about 1.7 ns after the firing cycle's ref edge at tt, so the window runs into the next cycle
+    start, stop = cycle_start(cycle) - 0.1e-9, cycle_start(cycle + 1) + 0.8e-9
     if wave.time[0] > start or wave.time[-1] < stop:
         raise MeasurementError(f"the run ends before the pulse window of cycle {cycle} closes")
     return wave.window(start, stop)

@@ -68,7 +68,7 @@ xgate_14 fire_late kn14 en gate_b14 vdd vss tap_gate
 * ec copy loads
 * every ec copy carries 20 um of combiner gate, the two 10u devices of a 60 ps term (t1, c2, t14,
 * c15), and 4 fF of wire, about 20 um of metal2 at 0.2 fF/um. the 120 ps terms have two 6u
-* devices, so each of their taps gets 8 um of dummy gate.
+* devices, so each of their taps gets 8 um of dummy gate. t14 and c15 carry more, below.
 xdummy_t2 vss t2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_t4 vss t4 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_t6 vss t6 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
@@ -81,6 +81,12 @@ xdummy_c8 vss c8 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combine
 xdummy_c10 vss c10 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_c12 vss c12 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_c14 vss c14 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
+
+* the last term's deep dip reaches the predriver outputs about 20 ps sooner than a 120 ps term's
+* dip, which closed the seventh lobe's slot under mismatch. extra gate on t14 starts that term later,
+* and extra gate on c15 ends it later, so the last lobe is widened on its free side only
+xdummy_t14 vss t14 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ t14 rises about 9 ps later at tt
+xdummy_c15 vss c15 vss vss sg13_lv_nmos w=70u l=0.13u ng=14 $ c15 falls about 34 ps later at tt
 
 * unused ec copies, two dummy 10u gates each
 xdummy_ein_p_1 vss ein_p vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate

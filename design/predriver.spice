@@ -1,19 +1,16 @@
 .subckt predriver own1_b own2_b other1_b other2_b pol_q out vdd vss
 
 * polarity select
-xmsp sel_b pol_q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 24 um of enable and pass-gate gate, settled before the window
-xmsn sel_b pol_q vss vss sg13_lv_nmos w=1.5u l=0.13u $ 24 um of enable and pass-gate gate
+xmsp sel_b pol_q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 18 um of pass-gate gate, settled before the window
+xmsn sel_b pol_q vss vss sg13_lv_nmos w=1.5u l=0.13u $ 18 um of pass-gate gate
 
-* position 1, clocked-inverter mux on the node, own branch while pol_q is high
-* position 1 carries the 60 ps end lobes (ck1 ck2', ck14 ck15'), which a pass gate in front of the first gate filtered away
-xmo1pe o1p sel_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ stacked, threshold near 0.65 V
-xmo1pd p1 own1_b o1p vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ stacked, threshold near 0.65 V
-xmo1nd p1 own1_b o1n vss sg13_lv_nmos w=3u l=0.13u ng=2 $ stacked, threshold near 0.65 V
-xmo1ne o1n pol_q vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ stacked, threshold near 0.65 V
-xmx1pe x1p pol_q vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ as the own branch
-xmx1pd p1 other1_b x1p vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ as the own branch
-xmx1nd p1 other1_b x1n vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as the own branch
-xmx1ne x1n sel_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as the own branch
+* position 1 through pass gates, as position 2, so that alternate lobes of a branch see one delay
+xmt1n own1_b pol_q m1 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m2
+xmt1p own1_b sel_b m1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m2
+xmt3n other1_b sel_b m1 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ as m2
+xmt3p other1_b pol_q m1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ as m2
+xmn1a p1 m1 vss vss sg13_lv_nmos w=1.5u l=0.13u $ as p2
+xmp1a p1 m1 vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 $ as p2
 
 * position 2 through pass gates, own node while pol_q is high
 * selecting here lets each predriver drive one bank of one output (about 200 fF) instead of both banks of both
