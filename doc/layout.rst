@@ -100,7 +100,7 @@ Node capacitance
 vdd: for the combiner alone, and with both predrivers on the four nodes as in
 ``design/weaveedge.spice``. Its post prints Magic's wiring capacitance on the
 node (every Cw on it in the extracted netlist). The figures below are from
-that run on the extracted layout at tt, and with ``--schematic`` on the
+that run on the extracted layout at tt (commit f06b830), and with ``--schematic`` on the
 schematic, which no longer carries the former 5 fF wire estimate per node.
 The other corners move them by at most 4 %.
 
@@ -123,13 +123,13 @@ The other corners move them by at most 4 %.
      - 6.3 fF
      - 54.8 fF
      - 55.3 fF
-     - 92.1 fF
+     - 92.8 fF
      - 40 fF
    * - nb1
      - 6.6 fF
      - 55.4 fF
      - 56.1 fF
-     - 98.7 fF
+     - 93.6 fF
      - 40 fF
    * - nb2
      - 5.2 fF
@@ -144,7 +144,8 @@ the former 5 fF estimates the schematic carried about 4 fF more than the
 layout. The combiner's own devices, the junctions and gate overlap of 24 um
 (pb1, nb2) or 32 um (pb2, nb1) of stack transistors on four shared drains and
 of the pull-ups and keeper, already put every node over the 40 fF budget, and
-the predrivers' first gates and pass gates add 37 to 43 fF more.
+the two predrivers add 37.5 fF more to each node, because every node now
+meets the same pass gates and first gate.
 
 End-term row
 ------------
