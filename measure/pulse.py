@@ -137,34 +137,42 @@ def spectrum(time, value, points=1 << 16):
     return frequency, density
 
 
-def _edge_frequency(frequency, level_db, start, step):
-    index = start
-    while 0 < index < frequency.size - 1:
-        nxt = index + step
-        if level_db[nxt] <= -10.0:
-            a, b = level_db[index], level_db[nxt]
-            return frequency[index] + (-10.0 - a) / (b - a) * (frequency[nxt] - frequency[index])
-        index = nxt
-    raise MeasurementError("spectrum never falls 10 dB below its peak")
+def _crossing(frequency, level_db, inside, outside):
+    """Frequency where the level passes -10 dB between two neighbouring grid points."""
+    a, b = level_db[inside], level_db[outside]
+    return frequency[inside] + (-10.0 - a) / (b - a) * (frequency[outside] - frequency[inside])
 
 
 def band_10db(time, value):
-    """-10 dB band edges around the spectral peak: (low, high, centre, width) in Hz."""
+    """-10 dB band of the pulse's energy density: (low, high, centre, width) in Hz."""
     return band_edges(*spectrum(time, value))
 
 
 def band_edges(frequency, density):
-    """The same band of an energy or power density given on a frequency grid."""
+    """The -10 dB band of an energy or power density given on a frequency grid.
+
+    The band runs from the lowest to the highest frequency at which the
+    density lies within 10 dB of its peak, as 47 CFR 15.503 defines fL and
+    fH, so a second lobe of the density above -10 dB widens it, whatever lies
+    between. The centre is their mean. The zero-frequency bin is no emission
+    and is left out of the peak.
+    """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.size < 3 or frequency.shape != density.shape or not np.all(np.isfinite(density)):
         raise MeasurementError("spectrum grid and density do not match")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("spectrum grid does not rise")
     peak = int(np.argmax(density[1:])) + 1
     if density[peak] <= 0:
         raise MeasurementError("empty spectrum")
     level_db = 10 * np.log10(np.maximum(density, 1e-300) / density[peak])
-    low = _edge_frequency(frequency, level_db, peak, -1)
-    high = _edge_frequency(frequency, level_db, peak, 1)
+    within = np.nonzero(level_db[1:] > -10.0)[0] + 1
+    lowest, highest = within[0], within[-1]
+    if lowest == 1 or highest == frequency.size - 1:
+        raise MeasurementError("spectrum never falls 10 dB below its peak at an end of the grid")
+    low = _crossing(frequency, level_db, lowest, lowest - 1)
+    high = _crossing(frequency, level_db, highest, highest + 1)
     return low, high, 0.5 * (low + high), high - low
 
 

@@ -23,7 +23,8 @@ def fire_line_file(path, swap=(), heights=(0.5, 0.5, 0.25, 0.25), quiet=False):
     for index, (cycle, first_negative, _) in enumerate(crossings.FIRE_LINE_PULSES):
         start = crossings.REF_START + cycle * crossings.PERIOD + 0.8e-9
         sign = first_negative != (index in swap)
-        time, value = wavelet(first_negative=sign, heights=[heights[index]] * 8, start=start, length=12.2e-9)
+        time, value = wavelet(first_negative=sign, heights=[heights[index]] * 8, start=start, length=12.2e-9,
+                               edge=40e-12)
         total += value
     if quiet:
         total *= 1e-5

@@ -67,13 +67,20 @@ def test_doubled_jitter_rolls_off_four_times_in_decibels():
 
 
 def test_ideal_burst_matches_the_pulse_measurement():
-    # the same burst from the time domain, with 10 ps linear edges, gives the same band
+    # the same burst from the time domain, with 10 ps linear edges, gives the same band, which
+    # runs on to the third harmonic because the nearly square lobes keep it within 10 dB
     model_band = wavelet.band(params(transitions=[10.0] * 9))
     time, value = trapezoid_wavelet(edge=10e-12)
     measured_band = pulse.band_10db(time, value)
     assert model_band[2] == pytest.approx(measured_band[2], rel=0.01)
     assert model_band[3] == pytest.approx(measured_band[3], rel=0.03)
-    assert 4.0e9 < model_band[2] < 4.4e9
+    assert model_band[1] > 12.5e9
+
+
+def test_slow_edges_keep_the_band_on_the_fundamental():
+    low, high, centre, width = wavelet.band(params(transitions=[40.0] * 9))
+    assert 4.0e9 < centre < 4.4e9
+    assert high < 6e9
 
 
 def test_longer_taps_lower_the_centre():

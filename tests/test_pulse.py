@@ -40,9 +40,67 @@ def test_wavelet_lobe_widths():
 
 
 def test_wavelet_centre_near_design():
-    # an ideal burst of 120 ps half cycles sits near 1 / 240 ps
-    centre = pulse.band_10db(*wavelet())[2]
+    # with edges about as slow as the bridge's, a burst of 120 ps half cycles sits near 1 / 240 ps
+    low, high, centre, width = pulse.band_10db(*wavelet(edge=40e-12))
     assert 3.8e9 < centre < 4.5e9
+    assert high < 6e9
+
+
+def test_sharp_burst_band_reaches_its_third_harmonic():
+    # with 10 ps edges the lobes are nearly square, so the third harmonic near 12.5 GHz lies about
+    # 9.8 dB under the fundamental, and the band runs on to it
+    low, high, centre, width = pulse.band_10db(*wavelet(edge=10e-12))
+    assert 12.5e9 < high < 14e9
+    assert low < 4.2e9
+
+
+def two_lobe_density(second_at, second_db, main_width=0.5e9, second_width=0.3e9):
+    frequency = np.linspace(0.0, 20e9, 20001)
+    main = np.exp(-((frequency - 4e9) / main_width) ** 2)
+    second = 10 ** (second_db / 10) * np.exp(-((frequency - second_at) / second_width) ** 2)
+    return frequency, main + second
+
+
+def test_second_lobe_within_10_db_widens_the_band_in_both_orders():
+    # main lobe at 4 GHz falls 10 dB at 0.5 sqrt(ln 10) GHz from it; a lobe at -8 dB stays within
+    # 10 dB of the peak for 0.3 sqrt(0.2 ln 10) GHz either side of its own centre
+    main = 0.5e9 * math.sqrt(math.log(10))
+    second = 0.3e9 * math.sqrt(0.2 * math.log(10))
+    low, high, centre, width = pulse.band_edges(*two_lobe_density(1e9, -8.0))
+    assert low == pytest.approx(1e9 - second, rel=1e-3)
+    assert high == pytest.approx(4e9 + main, rel=1e-3)
+    assert centre == pytest.approx(0.5 * (1e9 - second + 4e9 + main), rel=1e-3)
+    low, high, centre, width = pulse.band_edges(*two_lobe_density(8e9, -8.0))
+    assert low == pytest.approx(4e9 - main, rel=1e-3)
+    assert high == pytest.approx(8e9 + second, rel=1e-3)
+
+
+def test_second_lobe_under_10_db_leaves_the_band():
+    main = 0.5e9 * math.sqrt(math.log(10))
+    low, high, centre, width = pulse.band_edges(*two_lobe_density(1e9, -12.0))
+    assert low == pytest.approx(4e9 - main, rel=1e-3)
+    assert high == pytest.approx(4e9 + main, rel=1e-3)
+
+
+def test_second_tone_within_10_db_moves_the_centre():
+    # tones of equal envelope at 1 and 4 GHz, the lower one 8 dB down in energy
+    sigma = 400e-12
+    time, main = gaussian_tone(sigma=sigma, frequency=4.0e9, centre=2e-9, length=4e-9)
+    _, second = gaussian_tone(sigma=sigma, frequency=1.0e9, centre=2e-9, length=4e-9)
+    low, high, centre, width = pulse.band_10db(time, main + 10 ** (-0.4) * second)
+    main_half = math.sqrt(math.log(10)) / (2 * math.pi * sigma)
+    second_half = math.sqrt(0.2 * math.log(10)) / (2 * math.pi * sigma)
+    assert low == pytest.approx(1e9 - second_half, rel=0.01)
+    assert high == pytest.approx(4e9 + main_half, rel=0.01)
+    assert centre == pytest.approx(0.5 * (1e9 - second_half + 4e9 + main_half), rel=0.01)
+
+
+def test_band_of_a_bad_grid_fails():
+    frequency, density = two_lobe_density(1e9, -8.0)
+    with pytest.raises(MeasurementError):
+        pulse.band_edges(frequency[::-1], density[::-1])
+    with pytest.raises(MeasurementError):
+        pulse.band_edges(frequency[:4000], density[:4000])
 
 
 def test_small_lobe_is_not_counted():
