@@ -33,7 +33,7 @@ Ports
      - 960 ps reference clock, full swing (the benches drive it through 50 ohm with 40 ps edges)
    * - ibias
      - input
-     - 20 uA sunk into the macro by a diode-connected NMOS
+     - 20 uA sunk into the macro by a diode-connected NMOS, from a source that never drives the pin above vdd (the pin is open while en is low)
    * - en
      - input
      - high enables the macro; low stops every current path and clears the controller
@@ -116,7 +116,17 @@ with the other blocks as schematics, the model, the RTL or the routed
 controller. Which of these rows are met, and why the others are not, stands in
 the README and in ``signoff/pending``.
 
+The -10 dB band runs from the lowest to the highest frequency at which the
+pulse's energy density lies within 10 dB of its peak (47 CFR 15.503), and the
+centre is their mean.
+
 .. include:: datasheet_figures.rst
+
+The chip bench also runs at tt in four mismatch samples (fixed seeds 1 to
+4) outside CI, through ``make pulse-mismatch``. On the design of commit
+f06b830 every pulse of both polarities and both ranges keeps eight lobes in
+every sample, with its weakest lobe at 0.84 of the largest or more
+(extracted edge combiner, other blocks schematic).
 
 Main curves
 -----------

@@ -41,7 +41,7 @@ d_cosim (Icarus) inside `design/controller.spice`.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ref | input | 960 ps reference clock, full swing |
-| ibias | input | 20 uA sunk into the macro |
+| ibias | input | 20 uA sunk into the macro by a diode-connected NMOS, from a source that never drives the pin above vdd (the pin is open while en is low) |
 | en | input | high enables the macro; low stops every current path and clears the controller |
 | rst_n | input | low restarts the loop from minimum delay |
 | trig | input | high for one cycle after a ref rising edge; fires the next cycle |
@@ -135,6 +135,7 @@ make pulse             # chip bench at tt, then doc/pulse_tt.png with the pulse 
 make layout            # draws the edge combiner into build/layout/edge_combiner.gds
 make test              # what CI runs: unit tests, the controller build, then signoff run of both configurations
 make crossings         # the shortest bench of each block at the crossing corners, outside CI
+make pulse-mismatch    # the chip bench at tt in four mismatch samples, outside CI (sweeps/pulse_mismatch.toml)
 make controller-power  # the controller through the OpenROAD flow, recording its power in flow/controller/power_mw.txt
 make datasheet         # the datasheet's figure table and plots from the signoff run under build/signoff
 ```
@@ -175,7 +176,7 @@ every part of the specification not yet built, with its reason.
 
 | folder | contents |
 |---|---|
-| design | one SPICE subcircuit per block, the DLL level, the controller's cosimulation wrapper and the top level |
+| design | one SPICE subcircuit per block, the DLL level, the controller's cosimulation wrapper, the top level and the cell list of the configurations |
 | model | the spectrum model: pulse spectrum from tap intervals, lobe heights, edges and jitter, and the FCC indoor mask |
 | flow | the controller's OpenROAD flow configuration, constraints and activity testbench, and its recorded power |
 | layout | the gdstk script of the edge combiner and its plot |
@@ -186,4 +187,5 @@ every part of the specification not yet built, with its reason.
 | scripts | the deck runner, the corner headers, the crossings runner, the pulse plot, the logic bench, the flow script and the datasheet generators |
 | tests | unit tests of the measurements, with their inputs in tests/cases and planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
+| sweeps | signoff configurations of runs too long for CI, which make targets run |
 | doc | design review, design notes, the layout, the crossings, the harmonic start run and plots |
