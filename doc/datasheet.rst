@@ -67,9 +67,9 @@ reference cycle, and the cycle after it is the firing cycle. pol and
 range_hi are loaded only in a cycle where trig is sampled high, so they may
 change at any other time, the firing cycle included. Triggers must be at
 least two reference cycles apart, and a trigger while a window is open is
-ignored. At tt the first lobe leaves the pins 0.70 ns after the ref edge
-that starts the firing cycle and the last lobe ends 1.61 ns after it, for
-each of the four pulses of the chip bench in that run.
+ignored. At tt the first lobe leaves the pins 0.71 ns after the ref edge
+that starts the firing cycle and the last lobe ends 1.63 to 1.64 ns after it,
+for each of the four pulses of the chip bench in that run.
 
 Operating modes
 ---------------
@@ -137,8 +137,8 @@ Main curves
    other blocks schematic) and the average power density of the high-range
    pulse at 104.2 MHz with random polarity into 100 ohm and a 0 dBi antenna,
    against the FCC indoor UWB mask (47 CFR 15.517(c)), with the model's
-   density at the same corner. At ss_hot and ss_cold only one lobe leaves
-   the bridge in the high range, and the model has no parameters there.
+   density at the same corner. At ss_hot and ss_cold no pulse leaves the
+   bridge, and the model has no parameters there.
 
 .. figure:: datasheet_taps.png
 
@@ -168,11 +168,11 @@ started at the trimmed control voltage and the controller held in its locked
 state, and compares the two -10 dB centres (``model_agreement``). It also
 prints the share of energy in 3.1 to 5 GHz and the smallest margin to the FCC
 indoor mask at 104.2 MHz in each range, for a 0 dBi antenna and random
-polarity. In the CI run named in the README both margins are negative, -26.6
-and -19.7 dB at tt, where the model's density lies above the mask at
-0.96 GHz, the edge of the band that is held to -75.3 dBm/MHz, and the
-chip's own pulse also lies about 3 dB above the -41.3 dBm/MHz limit near
-4.2 GHz in the high range (pulse plot above). No limit of the specification
+polarity. In the CI run named in the README both margins are negative at
+tt, -21.6 dB in the high range at 0.96 GHz, the edge of the band that is held
+to -75.3 dBm/MHz, and -15.6 dB in the low range at 1.61 GHz, and the chip's
+own high-range pulse also lies about 6 dB above the -41.3 dBm/MHz limit near
+4.3 GHz (pulse plot above). No limit of the specification
 covers the mask, so a product that must meet it needs a lower pulse rate or
 amplitude, or less energy near 1 GHz.
 

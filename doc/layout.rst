@@ -158,7 +158,8 @@ at 1.2 V) while t14 with c15 conducts, on the extracted layout, with a
 minimum of 70 ps: one 60 ps tap interval and 10 ps for the predriver's
 edges. The post reruns the same deck on the schematic, and nb1's dip under t1
 with c2 is printed beside it. Figures from ``signoff run
-signoff/edge_combiner.toml`` (extracted layout, schematic in brackets):
+signoff/edge_combiner.toml`` in the CI run of commit 49baf93 (extracted
+layout, schematic in brackets):
 
 .. list-table::
    :header-rows: 1
@@ -167,19 +168,19 @@ signoff/edge_combiner.toml`` (extracted layout, schematic in brackets):
      - pb2 under half the supply (row)
      - nb1 under half the supply
    * - tt
-     - 97.9 ps (99.3)
-     - 117.6 ps (119.7)
+     - 97.2 ps (98.7)
+     - 117.2 ps (119.2)
    * - ss_hot
-     - 108.8 ps (109.6)
-     - 136.9 ps (138.2)
+     - 105.6 ps (106.4)
+     - 134.1 ps (135.2)
    * - ss_cold
-     - 104.9 ps (105.3)
-     - 132.0 ps (132.7)
+     - 101.1 ps (101.2)
+     - 128.4 ps (128.9)
    * - ff_cold
-     - 85.6 ps (87.0)
-     - 99.8 ps (101.7)
+     - 84.9 ps (86.3)
+     - 98.8 ps (100.7)
 
-The layout shortens the dips by 0.4 to 2 ps. nb1's dips are wider because its
+The layout shortens the dips by 0.2 to 2.5 ps. nb1's dips are wider because its
 pull-up is the weaker 5 um xmpu3, as the schematic intends.
 
 Planted fault
