@@ -207,3 +207,23 @@ Review of the first circuit
      - A window with no pulse gave lobes, a centre and a net area from numerical noise.
      - The pulse measurements refuse a window whose largest peak is under 0.02 V, so its rows fail as missing.
      - ``test_microvolt_window_gives_no_figure`` in the measurement tests.
+
+Review of the corner landing
+----------------------------
+
+Only the finding that the pulse path's present design touches is listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R26
+     - high
+     - End lobes pass only through corner-dependent window skews, and the net area is 67 % at tt.
+     - Predriver positions alike, the last term widened at its free end by t14 and c15 loads. The falling-copy skew and nb1's pull-up remain.
+     - ``function_mismatch``, ``net_area`` (pending).
