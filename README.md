@@ -73,7 +73,7 @@ its reason. The datasheet gives every row at every corner from the same run.
 | 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.42 | no pulse | no pulse | 1.81 | chip |
 | range ratio, lowest and highest | 0.40 to 0.60 | 0.520 and 0.526 | no pulse | no pulse | 0.592 and 0.592 | chip |
 | net area | at most 5 % | 16.3 | no pulse | no pulse | 24.6 | chip |
-| lobes under mismatch, every pulse of four samples (own row function_mismatch, outside CI) | exactly 8 | 8 in every sample | | | | `make pulse-mismatch` on commit f06b830 |
+| lobes under mismatch, every pulse of eight samples (own row function_mismatch, outside CI) | exactly 8 | missed: the pulse loses an end lobe in three of eight samples (6 lobes in samples 6 and 8, 0 in sample 7) | | | | `make pulse-mismatch` on the design of commit 6352c08 |
 | smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 339 ps | 149 and 378 ps | 147 and 370 ps | 257 and 309 ps | chip |
 | power at 104.2 MHz, high range | at most 9 mW | 8.61 (8.60 of transistors and 0.008 mW of the routed controller from the flow) | | | | chip, flow |
 | disabled current | at most 20 uA | 0.069 | | | | idle |
@@ -101,9 +101,13 @@ pulse's energy density lies within 10 dB of its peak (47 CFR 15.503), and
 the centre is their mean. At tt and ff_cold the centres are met with about
 1 dB to spare, because the next lobe of each pulse's density, near 5.9 GHz,
 lies 11.0 to 12.1 dB under its peak (chip bench of the same run). The
-mismatch row comes from `make pulse-mismatch` on commit f06b830, whose
-design the CI run holds. Its four samples keep eight lobes in every pulse,
-with the weakest lobe at 0.84 of the largest or more. The CI run took 192.5
+mismatch row comes from `make pulse-mismatch` in eight samples on the design
+of commit 6352c08, which the CI run holds. The pulse loses an end lobe in
+three of them. In samples 6 and 8 the first lobe runs into the third, so the
+pol-0 pulses keep six lobes. In sample 7 the end lobes leave the predrivers
+only 67 to 86 ps wide, and a kick ahead of the low-range pol-1 pulse reaches
+0.21 of its lobes, so that pulse counts as starting with the wrong sign. The
+CI run took 192.5
 CPU minutes (11504 s user and 44 s system, 54.4 minutes on 8 cores with four
 simulations at once) against a budget of 200.
 
@@ -137,7 +141,7 @@ make pulse             # chip bench at tt, then doc/pulse_tt.png with the pulse 
 make layout            # draws the edge combiner into build/layout/edge_combiner.gds
 make test              # what CI runs: unit tests, the controller build, then signoff run of both configurations
 make crossings         # the shortest bench of each block at the crossing corners, outside CI
-make pulse-mismatch    # the chip bench at tt in four mismatch samples, outside CI (sweeps/pulse_mismatch.toml)
+make pulse-mismatch    # the chip bench at tt in eight mismatch samples, outside CI (sweeps/pulse_mismatch.toml)
 make controller-power  # the controller through the OpenROAD flow, recording its power in flow/controller/power_mw.txt
 make datasheet         # the datasheet's figure table and plots from the signoff run under build/signoff
 ```
