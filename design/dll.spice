@@ -16,9 +16,15 @@ xpump up up_b dn dn_b preset en nbias vctrl vdd vss charge_pump
 xbuf_in_p lin_p vdd ein_p ckin vdd vss tap_buffer
 xbuf_in_n lin_n vdd ein_n kin_n vdd vss tap_buffer
 
+* end-term copies
+* the 60 ps end terms must leave dips wider than the predrivers' narrowest full-swing dip under
+* mismatch, without closing the slots beside them, so each is widened on its free side. a wider
+* input nmos turns t1 on about 24 ps sooner and a weaker output nmos turns c15 off about 13 ps later.
+* a stronger nor pull-down turns c2 off about 12 ps sooner, which widens the second slot as much
+
 * tap buffers, p rail
 xbuf_p0 p0 vdd ep0 tck0 vdd vss tap_buffer
-xbuf_p1 p1 gate_b1 t1 tck1 vdd vss tap_buffer
+xbuf_p1 p1 gate_b1 t1 tck1 vdd vss tap_buffer w_input_n=1.0u
 xbuf_p2 p2 gate_b2 t2 tck2 vdd vss tap_buffer
 xbuf_p3 p3 vdd ep3 kp3 vdd vss tap_buffer
 xbuf_p4 p4 gate_b4 t4 tck4 vdd vss tap_buffer
@@ -38,7 +44,7 @@ xbuf_p16 p16 vdd ep16 tck16 vdd vss tap_buffer
 * tap buffers, n rail
 xbuf_n0 n0 vdd en0 kn0 vdd vss tap_buffer
 xbuf_n1 n1 vdd en1 kn1 vdd vss tap_buffer
-xbuf_n2 n2 vss c2 kn2 vdd vss tap_buffer
+xbuf_n2 n2 vss c2 kn2 vdd vss tap_buffer w_nor_n=0.48u
 xbuf_n3 n3 vdd en3 kn3 vdd vss tap_buffer
 xbuf_n4 n4 vss c4 kn4 vdd vss tap_buffer
 xbuf_n5 n5 vdd en5 kn5 vdd vss tap_buffer
@@ -51,7 +57,7 @@ xbuf_n11 n11 vdd en11 kn11 vdd vss tap_buffer
 xbuf_n12 n12 vss c12 kn12 vdd vss tap_buffer
 xbuf_n13 n13 vdd en13 kn13 vdd vss tap_buffer
 xbuf_n14 n14 vss c14 kn14 vdd vss tap_buffer
-xbuf_n15 n15 vss c15 kn15 vdd vss tap_buffer
+xbuf_n15 n15 vss c15 kn15 vdd vss tap_buffer w_out_n=3.9u
 xbuf_n16 n16 vdd en16 kn16 vdd vss tap_buffer
 
 * gate flops, each on the clock copy of its own stage's n rail, which rises when the tap falls

@@ -40,4 +40,11 @@ cwp dp vss 12f
 cwn dn vss 12f
 cwop outp vss 15f
 cwon outn vss 15f
+
+* neutralization
+* the data devices' gate-drain capacitance kicks each output against the coming lobe. ahead of the
+* first low-range lobe the kick reached 0.2 of the lobes, so each predriver also couples 25 fF into
+* the opposite output, which cuts the kick by a quarter at some cost in net area
+cnp dp outn 25f
+cnn dn outp 25f
 .ends
