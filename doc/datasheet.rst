@@ -123,12 +123,10 @@ centre is their mean.
 .. include:: datasheet_figures.rst
 
 The chip bench also runs at tt in eight mismatch samples (fixed seeds 1 to
-8) outside CI, through ``make pulse-mismatch``. On the design of commit
-6352c08 the pulse loses an end lobe in three of the eight samples. In
-samples 6 and 8 the first lobe runs into the third and the pol-0 pulses keep
-six lobes, and in sample 7 the low-range pol-1 pulse is counted with no
-lobes, because the kick ahead of its first lobe reaches 0.21 of its lobes
-(extracted edge combiner, other blocks schematic).
+8) outside CI, through ``make pulse-mismatch``. On commit b999775 every pulse
+of both polarities and both ranges keeps eight lobes in every sample, with
+its weakest lobe at 0.72 of the largest or more (extracted edge combiner,
+other blocks schematic).
 
 Main curves
 -----------

@@ -73,7 +73,7 @@ its reason. The datasheet gives every row at every corner from the same run.
 | 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.42 | no pulse | no pulse | 1.81 | chip |
 | range ratio, lowest and highest | 0.40 to 0.60 | 0.520 and 0.526 | no pulse | no pulse | 0.592 and 0.592 | chip |
 | net area | at most 5 % | 16.3 | no pulse | no pulse | 24.6 | chip |
-| lobes under mismatch, every pulse of eight samples (own row function_mismatch, outside CI) | exactly 8 | missed: the pulse loses an end lobe in three of eight samples (6 lobes in samples 6 and 8, 0 in sample 7) | | | | `make pulse-mismatch` on the design of commit 6352c08 |
+| lobes under mismatch, every pulse of eight samples (own row function_mismatch, outside CI) | exactly 8 | 8 in every sample | | | | `make pulse-mismatch` on commit b999775 |
 | smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 339 ps | 149 and 378 ps | 147 and 370 ps | 257 and 309 ps | chip |
 | power at 104.2 MHz, high range | at most 9 mW | 8.61 (8.60 of transistors and 0.008 mW of the routed controller from the flow) | | | | chip, flow |
 | disabled current | at most 20 uA | 0.069 | | | | idle |
@@ -101,13 +101,11 @@ pulse's energy density lies within 10 dB of its peak (47 CFR 15.503), and
 the centre is their mean. At tt and ff_cold the centres are met with about
 1 dB to spare, because the next lobe of each pulse's density, near 5.9 GHz,
 lies 11.0 to 12.1 dB under its peak (chip bench of the same run). The
-mismatch row comes from `make pulse-mismatch` in eight samples on the design
-of commit 6352c08, which the CI run holds. The pulse loses an end lobe in
-three of them. In samples 6 and 8 the first lobe runs into the third, so the
-pol-0 pulses keep six lobes. In sample 7 the end lobes leave the predrivers
-only 67 to 86 ps wide, and a kick ahead of the low-range pol-1 pulse reaches
-0.21 of its lobes, so that pulse counts as starting with the wrong sign. The
-CI run took 192.5
+mismatch row comes from `make pulse-mismatch` in eight samples on commit
+b999775. Every pulse keeps eight lobes in every sample, with the weakest lobe
+at 0.72 of the largest or more, and the end dips on the combiner nodes stay
+105 ps wide or more. In sample 7 lock never rises, although the line settles
+at 0.987 periods (the tap_spacing row). The CI run took 192.5
 CPU minutes (11504 s user and 44 s system, 54.4 minutes on 8 cores with four
 simulations at once) against a budget of 200.
 
@@ -116,7 +114,7 @@ but the predrivers pass none of the combiner's dips, so no pulse leaves the
 bridge, and the control pulse of the fire_disable bench stays under 1 mV.
 The narrowest dip that a predriver passes at full swing is 110 ps on both
 positions at tt and 200 ps at ss_hot (`signoff sim signoff/weaveedge.toml
-predriver_dip`, outside CI, commit f06b830), and eight equal static inverters pass no pulse under 90 ps at
+predriver_dip`, outside CI, commit b999775), and eight equal static inverters pass no pulse under 90 ps at
 ss_hot at any fanout (`sizing/pulse_chain.sp`), so a static predriver that
 carries the lobe as a pulse cannot serve the slow corners. At the slow
 corners the pump's trim, which holds at tt only, leaves a static phase error
