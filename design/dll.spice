@@ -21,11 +21,13 @@ xbuf_in_n lin_n vdd ein_n kin_n vdd vss tap_buffer
 * mismatch, without closing the slots beside them, so each is widened on its free side. a wider
 * input nmos turns t1 on about 24 ps sooner and a weaker output nmos turns c15 off about 13 ps later.
 * a stronger nor pull-down turns c2 off about 12 ps sooner, which widens the second slot as much
+* the wide end lobes would leave the pulse a doublet near 0.6 GHz, so their neighbours overlap them
+* at the bridge. t2 turns on about 18 ps sooner and c14 off about 24 ps later, both on free sides
 
 * tap buffers, p rail
 xbuf_p0 p0 vdd ep0 tck0 vdd vss tap_buffer
 xbuf_p1 p1 gate_b1 t1 tck1 vdd vss tap_buffer w_input_n=1.0u
-xbuf_p2 p2 gate_b2 t2 tck2 vdd vss tap_buffer
+xbuf_p2 p2 gate_b2 t2 tck2 vdd vss tap_buffer w_input_n=0.9u
 xbuf_p3 p3 vdd ep3 kp3 vdd vss tap_buffer
 xbuf_p4 p4 gate_b4 t4 tck4 vdd vss tap_buffer
 xbuf_p5 p5 vdd ep5 kp5 vdd vss tap_buffer
@@ -56,7 +58,7 @@ xbuf_n10 n10 vss c10 kn10 vdd vss tap_buffer
 xbuf_n11 n11 vdd en11 kn11 vdd vss tap_buffer
 xbuf_n12 n12 vss c12 kn12 vdd vss tap_buffer
 xbuf_n13 n13 vdd en13 kn13 vdd vss tap_buffer
-xbuf_n14 n14 vss c14 kn14 vdd vss tap_buffer
+xbuf_n14 n14 vss c14 kn14 vdd vss tap_buffer w_out_n=2.0u
 xbuf_n15 n15 vss c15 kn15 vdd vss tap_buffer w_out_n=3.9u
 xbuf_n16 n16 vdd en16 kn16 vdd vss tap_buffer
 
