@@ -123,10 +123,10 @@ centre is their mean.
 .. include:: datasheet_figures.rst
 
 The chip bench also runs at tt in eight mismatch samples (fixed seeds 1 to
-8) outside CI, through ``make pulse-mismatch``. On commit b999775 every pulse
+8) outside CI, through ``make pulse-mismatch``. On commit 1339e40 every pulse
 of both polarities and both ranges keeps eight lobes in every sample, with
-its weakest lobe at 0.72 of the largest or more (extracted edge combiner,
-other blocks schematic).
+its weakest lobe at 0.73 of the largest or more, and the -10 dB centres lie
+between 3.77 and 4.28 GHz (extracted edge combiner, other blocks schematic).
 
 Main curves
 -----------
@@ -169,12 +169,11 @@ state, and compares the two -10 dB centres (``model_agreement``). It also
 prints the share of energy in 3.1 to 5 GHz and the smallest margin to the FCC
 indoor mask at 104.2 MHz in each range, for a 0 dBi antenna and random
 polarity. In the CI run named in the README both margins are negative at
-tt, -21.6 dB in the high range at 0.96 GHz, the edge of the band that is held
-to -75.3 dBm/MHz, and -15.6 dB in the low range at 1.61 GHz, and the chip's
-own high-range pulse also lies about 6 dB above the -41.3 dBm/MHz limit near
-4.3 GHz (pulse plot above). No limit of the specification
-covers the mask, so a product that must meet it needs a lower pulse rate or
-amplitude, or less energy near 1 GHz.
+tt, -21.0 dB in the high range and -15.1 dB in the low range, both at
+1.61 GHz, and the chip's own high-range pulse also lies above the
+-41.3 dBm/MHz limit near 4.2 GHz (pulse plot above). No limit of the
+specification covers the mask, so a product that must meet it needs a lower
+pulse rate or amplitude, or less energy near 1.6 GHz.
 
 Controller
 ----------
