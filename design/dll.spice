@@ -22,7 +22,8 @@ xbuf_in_n lin_n vdd ein_n kin_n vdd vss tap_buffer
 * input nmos turns t1 on about 24 ps sooner and a weaker output nmos turns c15 off about 13 ps later.
 * a stronger nor pull-down turns c2 off about 12 ps sooner, which widens the second slot as much
 * the wide end lobes would leave the pulse a doublet near 0.6 GHz, so their neighbours overlap them
-* at the bridge. t2 turns on about 18 ps sooner and c14 off about 24 ps later, both on free sides
+* at the bridge. t2 turns on about 18 ps sooner and c14 off about 24 ps later, both on free sides.
+* the wider input nmos of t1 and t2 adds 0.4 and 0.3 um to the 14.7 um of stage input on p1 and p2
 
 * tap buffers, p rail
 xbuf_p0 p0 vdd ep0 tck0 vdd vss tap_buffer

@@ -2,7 +2,7 @@
 
 * input inverter
 xip in_b in vdd vdd sg13_lv_pmos w=1.3u l=0.13u $ 1.9 um of gate against 14.7 um of stage input, 0.13
-xin in_b in vss vss sg13_lv_nmos w={w_input_n} l=0.13u $ same ratio as the stage inverter
+xin in_b in vss vss sg13_lv_nmos w={w_input_n} l=0.13u $ 0.6u keeps the stage inverter's ratio, the t1 and t2 copies take more to turn on sooner
 
 * clock copy
 xcp tck in_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ up to 10 um of flop gate (ck14) and 4 fF of wire
@@ -18,12 +18,12 @@ xcn tck in_b vss vss sg13_lv_nmos w=1.2u l=0.13u $ up to 10 um of flop gate (ck1
 * ff_cold, 56 ps at ss_cold), so every term window is that much wider than its taps
 xgp1 gmid gate_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ nor2, two-high stack
 xgp2 e1 in_b gmid vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ nor2, two-high stack
-xgn1 e1 in_b vss vss sg13_lv_nmos w={w_nor_n} l=0.13u $ nor2, weak for the term windows above
+xgn1 e1 in_b vss vss sg13_lv_nmos w={w_nor_n} l=0.13u $ nor2, weak for the term windows above, c2's copy less so
 xgn2 e1 gate_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor2
 xmp e1_b e1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 $ fanout about 3
 xmn e1_b e1 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 $ fanout about 3
 xop eck e1_b vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ two 10u stack gates (26 fF) and 4 fF, 25 to 33 ps edges at tt
-xon eck e1_b vss vss sg13_lv_nmos w={w_out_n} l=0.13u ng=2 $ two 10u stack gates (26 fF) and 4 fF, 25 to 33 ps edges at tt
+xon eck e1_b vss vss sg13_lv_nmos w={w_out_n} l=0.13u ng=2 $ two 10u stack gates (26 fF) and 4 fF, 25 to 33 ps edges at tt, slower on c14 and c15
 .ends tap_buffer
 
 .subckt tap_gate fire clk en gate_b vdd vss

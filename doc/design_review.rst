@@ -25,7 +25,9 @@ First review of the plan
        lobes.
      - Every tap buffer drives a gated EC copy and an ungated clock copy
        (``tap_buffer``), and unused copies carry dummy loads (``dll``).
-     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``).
+       The t1 and t2 copies take a wider input nmos, which puts 0.4 and 0.3 um
+       more gate on p1 and p2 than on the other taps.
+     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``). The taps bench keeps the nominal intervals at 58.4 to 61.3 ps at tt (CI run of commit 1339e40).
    * - R2
      - high
      - An H-bridge sized for 1.0 V peak-to-peak at tt gives 0.73 to 0.90 V at
