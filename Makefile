@@ -31,7 +31,7 @@ pulse: rtl layout
 	signoff sim $(CONFIG) chip --corner tt --samples 0
 	$(PYTHON) scripts/plot_pulse.py build/signoff/weaveedge.sim.chip/spec/chip/tt doc/pulse_tt.png
 
-# the chip bench at typical in eight mismatch samples, too long for CI
+# the chip bench at typical in 24 mismatch samples, too long for CI
 pulse-mismatch: rtl layout
 	signoff run -j $(JOBS) sweeps/pulse_mismatch.toml
 

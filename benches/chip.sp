@@ -43,8 +43,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * outputs, taps, supply, the firing flops' clocks and data, the pulse path between its blocks and the end terms' taps
-save v(outp) v(outn) v(lock) v(trig) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply) v(xdut.tck2) v(xdut.tck4) v(xdut.tck10) v(xdut.xwindow.k4) v(xdut.xwindow.arm) v(xdut.fire_early) v(xdut.fire_late) v(xdut.xwindow.fire_tail) v(xdut.xwindow.pol_d) v(xdut.xwindow.rng_d) v(xdut.xdll.xgate_1.clkd) v(xdut.xdll.kn2) v(xdut.xdll.kn4) v(xdut.xdll.kn6) v(xdut.xdll.kn8) v(xdut.xdll.kn10) v(xdut.xdll.kn12) v(xdut.xdll.kn14) v(xdut.pb1) v(xdut.pb2) v(xdut.nb1) v(xdut.nb2) v(xdut.xpredriver_p.q1) v(xdut.xpredriver_p.q2) v(xdut.xpredriver_p.s3) v(xdut.xpredriver_n.q1) v(xdut.xpredriver_n.q2) v(xdut.xpredriver_n.s3) v(xdut.dp) v(xdut.dn) v(xdut.xdll.p1) v(xdut.xdll.n2) v(xdut.xdll.p14) v(xdut.xdll.n15) v(xdut.t1) v(xdut.c2) v(xdut.t2) v(xdut.c4) v(xdut.t4) v(xdut.c14) v(xdut.t14) v(xdut.c15)
+save v(outp) v(outn) v(lock) v(trig) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply) v(xdut.tck2) v(xdut.tck4) v(xdut.tck10) v(xdut.xwindow.k4) v(xdut.xwindow.arm) v(xdut.fire_early) v(xdut.fire_late) v(xdut.xwindow.fire_tail) v(xdut.xwindow.pol_d) v(xdut.xwindow.rng_d) v(xdut.xdll.xgate_1.clkd) v(xdut.xdll.kn2) v(xdut.xdll.kn4) v(xdut.xdll.kn6) v(xdut.xdll.kn8) v(xdut.xdll.kn10) v(xdut.xdll.kn12) v(xdut.xdll.kn14) v(xdut.pb1) v(xdut.pb2) v(xdut.nb1) v(xdut.nb2) v(xdut.xpredriver_p.q1) v(xdut.xpredriver_p.q2) v(xdut.xpredriver_p.s3) v(xdut.xpredriver_n.q1) v(xdut.xpredriver_n.q2) v(xdut.xpredriver_n.s3) v(xdut.dp) v(xdut.dn) v(xdut.xdll.p1) v(xdut.xdll.n2) v(xdut.xdll.p14) v(xdut.xdll.n15) v(xdut.t1) v(xdut.c2) v(xdut.t2) v(xdut.c4) v(xdut.t4) v(xdut.c14) v(xdut.t14) v(xdut.c15) v(xdut.pol_q)
 tran 2p $&tstop 0 10p
-wrdata chip.txt v(outp) v(outn) v(lock) v(trig) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply) v(xdut.tck2) v(xdut.tck4) v(xdut.tck10) v(xdut.xwindow.k4) v(xdut.xwindow.arm) v(xdut.fire_early) v(xdut.fire_late) v(xdut.xwindow.fire_tail) v(xdut.xwindow.pol_d) v(xdut.xwindow.rng_d) v(xdut.xdll.xgate_1.clkd) v(xdut.xdll.kn2) v(xdut.xdll.kn4) v(xdut.xdll.kn6) v(xdut.xdll.kn8) v(xdut.xdll.kn10) v(xdut.xdll.kn12) v(xdut.xdll.kn14) v(xdut.pb1) v(xdut.pb2) v(xdut.nb1) v(xdut.nb2) v(xdut.xpredriver_p.q1) v(xdut.xpredriver_p.q2) v(xdut.xpredriver_p.s3) v(xdut.xpredriver_n.q1) v(xdut.xpredriver_n.q2) v(xdut.xpredriver_n.s3) v(xdut.dp) v(xdut.dn) v(xdut.xdll.p1) v(xdut.xdll.n2) v(xdut.xdll.p14) v(xdut.xdll.n15) v(xdut.t1) v(xdut.c2) v(xdut.t2) v(xdut.c4) v(xdut.t4) v(xdut.c14) v(xdut.t14) v(xdut.c15)
+wrdata chip.txt v(outp) v(outn) v(lock) v(trig) v(xdut.xdll.p0) v(xdut.xdll.p4) v(xdut.xdll.p8) v(xdut.xdll.p12) v(xdut.xdll.p16) i(vsupply) v(xdut.tck2) v(xdut.tck4) v(xdut.tck10) v(xdut.xwindow.k4) v(xdut.xwindow.arm) v(xdut.fire_early) v(xdut.fire_late) v(xdut.xwindow.fire_tail) v(xdut.xwindow.pol_d) v(xdut.xwindow.rng_d) v(xdut.xdll.xgate_1.clkd) v(xdut.xdll.kn2) v(xdut.xdll.kn4) v(xdut.xdll.kn6) v(xdut.xdll.kn8) v(xdut.xdll.kn10) v(xdut.xdll.kn12) v(xdut.xdll.kn14) v(xdut.pb1) v(xdut.pb2) v(xdut.nb1) v(xdut.nb2) v(xdut.xpredriver_p.q1) v(xdut.xpredriver_p.q2) v(xdut.xpredriver_p.s3) v(xdut.xpredriver_n.q1) v(xdut.xpredriver_n.q2) v(xdut.xpredriver_n.s3) v(xdut.dp) v(xdut.dn) v(xdut.xdll.p1) v(xdut.xdll.n2) v(xdut.xdll.p14) v(xdut.xdll.n15) v(xdut.t1) v(xdut.c2) v(xdut.t2) v(xdut.c4) v(xdut.t4) v(xdut.c14) v(xdut.t14) v(xdut.c15) v(xdut.pol_q)
 .endc
 .end

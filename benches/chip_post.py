@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import edges, lock, power, pulse  # noqa: E402
+from measure import edges, lock, power, pulse, terms  # noqa: E402
 from measure.margins import flop_margins  # noqa: E402
 from measure.deck import cycle_params  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
@@ -93,19 +93,30 @@ def main():
         print(f"note: no lock figures: {error}")
 
     # pulses
-    measured = []
+    measured, windows = [], []
     for cycle, first_negative, high in pulses:
         # lock sampled in the middle of the trigger cycle
         lock_at_trigger = np.interp(cycle_start(cycle - 0.5), wave.time, wave["v(lock)"])
         if lock_at_trigger < vdd / 2:
             print(f"note: the pulse of cycle {cycle} was triggered while lock was low")
         window = pulse_window(wave, cycle)
+        windows.append(window)
         measured.append((first_negative, high, window.time, window["v(outp)"] - window["v(outn)"]))
     figures, notes = pulse.pulse_set(measured)
     for note in notes:
         print(f"note: {note}")
     for name, value in figures.items():
         show(name, value)
+
+    # each term's dip on its combiner node and the pulse its predriver makes of it
+    try:
+        figures, notes = terms.pulse_figures(windows, lambda name: f"v(xdut.{name})", vdd / 2)
+        for note in notes:
+            print(f"note: {note}")
+        for name, value in figures.items():
+            show(name, value)
+    except MeasurementError as error:
+        print(f"note: no term figures: {error}")
 
     # setup and hold of the firing path, over the data edges from the first trigger cycle on
     try:

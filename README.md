@@ -73,7 +73,8 @@ its reason. The datasheet gives every row at every corner from the same run.
 | 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.42 | no pulse | no pulse | 1.79 | chip |
 | range ratio, lowest and highest | 0.40 to 0.60 | 0.500 and 0.502 | no pulse | no pulse | 0.574 and 0.575 | chip |
 | net area | at most 5 % | 20.4 | no pulse | no pulse | 25.5 | chip |
-| lobes under mismatch, every pulse of eight samples (own row function_mismatch, outside CI) | exactly 8 | 8 in every sample | | | | `make pulse-mismatch` on commit 1339e40 |
+| lobes under mismatch, every pulse of 24 samples (own row function_mismatch, outside CI) | exactly 8 | 6 in sample 17, which loses a lobe; 8 in the other 23 | | | | `make pulse-mismatch` on commit dcee44d |
+| narrowest pulse a predriver makes of a term, 24 mismatch samples (own row term_pass_margin, outside CI) | at least 90 ps | 25 to 100 ps, under 90 in 15 samples | | | | `make pulse-mismatch` on commit dcee44d |
 | smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 339 ps | 150 and 377 ps | 148 and 369 ps | 256 and 310 ps | chip |
 | power at 104.2 MHz, high range | at most 9 mW | 8.65 (8.645 of transistors and 0.008 mW of the routed controller from the flow) | | | | chip, flow |
 | disabled current | at most 20 uA | 0.069 | | | | idle |
@@ -101,12 +102,13 @@ pulse's energy density lies within 10 dB of its peak (47 CFR 15.503), and
 the centre is their mean. At tt and ff_cold the centres are met with 1.2 to
 2.3 dB to spare, because the next lobe of each pulse's density, near
 2.7 GHz, lies 11.2 to 12.3 dB under its peak (chip bench of the same run). The
-mismatch row comes from `make pulse-mismatch` in eight samples on commit
-1339e40. Every pulse keeps eight lobes in every sample, with the weakest lobe
-at 0.73 of the largest or more, and the end dips on the combiner nodes stay
-105 ps wide or more. Under mismatch the net area reaches 14 to 72 % and the
-centres lie between 3.77 and 4.28 GHz. In sample 7 lock never rises, although
-the line settles at 0.987 periods (the tap_spacing row). The CI run took 100.3
+mismatch rows come from `make pulse-mismatch` in 24 samples on commit
+dcee44d. The pulse still loses a lobe in some samples: in sample 17 the
+fourth term's dip (ck6 ck8') is 106 to 108 ps wide at half the supply, its
+predriver passes it as a pulse of only 25 to 80 ps, and every pulse of that
+sample counts six lobes. The other 23 samples keep eight lobes, but in 14 of
+them some term leaves its predriver narrower than 90 ps, down to 60 ps, so
+the 120 ps terms sit at the predriver's full-swing limit under mismatch. The CI run took 100.3
 CPU minutes (5986 s user and 32 s system, 28.0 minutes on 8 cores with four
 simulations at once) against a budget of 200.
 
@@ -140,7 +142,7 @@ make pulse             # chip bench at tt, then doc/pulse_tt.png with the pulse 
 make layout            # draws the edge combiner into build/layout/edge_combiner.gds
 make test              # what CI runs: unit tests, the controller build, then signoff run of both configurations
 make crossings         # the shortest bench of each block at the crossing corners, outside CI
-make pulse-mismatch    # the chip bench at tt in eight mismatch samples, outside CI (sweeps/pulse_mismatch.toml)
+make pulse-mismatch    # the chip bench at tt in 24 mismatch samples, outside CI (sweeps/pulse_mismatch.toml)
 make controller-power  # the controller through the OpenROAD flow, recording its power in flow/controller/power_mw.txt
 make datasheet         # the datasheet's figure table and plots from the signoff run under build/signoff
 ```
