@@ -42,10 +42,10 @@ cpadn outn 0 150f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdll.p1) v(xdll.p2) v(xdll.p4) v(xdll.p6) v(xdll.p8) v(xdll.p10) v(xdll.p12) v(xdll.p14) v(xdll.p15) v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2) v(xpredriver_p.q1) v(xpredriver_p.q2) v(xpredriver_p.s3) v(xpredriver_n.q1) v(xpredriver_n.q2) v(xpredriver_n.s3) v(dp) v(dn) v(xdll.xbuf_p1.in_b) v(xdll.xbuf_p1.e1) v(xdll.xbuf_p1.e1_b) v(xdll.xbuf_n2.in_b) v(xdll.xbuf_n2.e1) v(xdll.xbuf_n2.e1_b) v(xdll.n2) v(xdll.xbuf_p14.in_b) v(xdll.xbuf_p14.e1) v(xdll.xbuf_p14.e1_b) v(xdll.xbuf_n15.in_b) v(xdll.xbuf_n15.e1) v(xdll.xbuf_n15.e1_b) v(xdll.n15)
+save v(outp) v(outn) v(xdll.p1) v(xdll.p2) v(xdll.p4) v(xdll.p6) v(xdll.p8) v(xdll.p10) v(xdll.p12) v(xdll.p14) v(xdll.p15) v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2) v(xpredriver_p.q1) v(xpredriver_p.q2) v(xpredriver_p.s3) v(xpredriver_n.q1) v(xpredriver_n.q2) v(xpredriver_n.s3) v(dp) v(dn) v(xdll.xbuf_p1.in_b) v(xdll.xbuf_p1.e1) v(xdll.xbuf_p1.e1_b) v(xdll.xbuf_n2.in_b) v(xdll.xbuf_n2.e1) v(xdll.xbuf_n2.e1_b) v(xdll.n2) v(xdll.xbuf_p14.in_b) v(xdll.xbuf_p14.e1) v(xdll.xbuf_p14.e1_b) v(xdll.xbuf_n15.in_b) v(xdll.xbuf_n15.e1) v(xdll.xbuf_n15.e1_b) v(xdll.n15) v(t4) v(t6) v(t8) v(t10) v(t12) v(c4) v(c6) v(c8) v(c10) v(c12) v(c14)
 tran 2p 12.2n 0 10p
 let vd = v(outp)-v(outn)
-wrdata fire_line.txt vd v(xdll.p1) v(xdll.p2) v(xdll.p4) v(xdll.p6) v(xdll.p8) v(xdll.p10) v(xdll.p12) v(xdll.p14) v(xdll.p15) v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2) v(xpredriver_p.q1) v(xpredriver_p.q2) v(xpredriver_p.s3) v(xpredriver_n.q1) v(xpredriver_n.q2) v(xpredriver_n.s3) v(dp) v(dn) v(xdll.xbuf_p1.in_b) v(xdll.xbuf_p1.e1) v(xdll.xbuf_p1.e1_b) v(xdll.xbuf_n2.in_b) v(xdll.xbuf_n2.e1) v(xdll.xbuf_n2.e1_b) v(xdll.n2) v(xdll.xbuf_p14.in_b) v(xdll.xbuf_p14.e1) v(xdll.xbuf_p14.e1_b) v(xdll.xbuf_n15.in_b) v(xdll.xbuf_n15.e1) v(xdll.xbuf_n15.e1_b) v(xdll.n15)
+wrdata fire_line.txt vd v(xdll.p1) v(xdll.p2) v(xdll.p4) v(xdll.p6) v(xdll.p8) v(xdll.p10) v(xdll.p12) v(xdll.p14) v(xdll.p15) v(tck0) v(tck4) v(tck10) v(tck16) v(xdll.kn1) v(xdll.kn2) v(xdll.kn4) v(xdll.kn6) v(xdll.kn8) v(xdll.kn10) v(xdll.kn12) v(xdll.kn14) v(trig) v(fire_early) v(fire_late) v(xwindow.arm) v(pu_b) v(pol_q) v(range_q) v(xdll.gate_b1) v(xdll.gate_b14) v(t1) v(c2) v(t14) v(c15) v(pb1) v(pb2) v(nb1) v(nb2) v(xpredriver_p.q1) v(xpredriver_p.q2) v(xpredriver_p.s3) v(xpredriver_n.q1) v(xpredriver_n.q2) v(xpredriver_n.s3) v(dp) v(dn) v(xdll.xbuf_p1.in_b) v(xdll.xbuf_p1.e1) v(xdll.xbuf_p1.e1_b) v(xdll.xbuf_n2.in_b) v(xdll.xbuf_n2.e1) v(xdll.xbuf_n2.e1_b) v(xdll.n2) v(xdll.xbuf_p14.in_b) v(xdll.xbuf_p14.e1) v(xdll.xbuf_p14.e1_b) v(xdll.xbuf_n15.in_b) v(xdll.xbuf_n15.e1) v(xdll.xbuf_n15.e1_b) v(xdll.n15) v(t4) v(t6) v(t8) v(t10) v(t12) v(c4) v(c6) v(c8) v(c10) v(c12) v(c14)
 meas tran line_t0 when v(tck0)=0.6 rise=8
 meas tran line_t16 when v(tck16)=0.6 rise=8
 let line_delay_ps = (line_t16 - line_t0)/1p

@@ -20,7 +20,7 @@ xbuf_in_n lin_n vdd ein_n kin_n vdd vss tap_buffer
 * the 60 ps end terms must leave dips wider than the predrivers' narrowest full-swing dip under
 * mismatch, without closing the slots beside them, so each is widened on its free side. a wider
 * input nmos turns t1 on about 24 ps sooner and a weaker output nmos turns c15 off about 13 ps later.
-* a stronger nor pull-down turns c2 off about 12 ps sooner, which widens the second slot as much
+* a stronger nor pull-down turns c2 off about 15 ps sooner, which widens the second slot as much
 * the wide end lobes would leave the pulse a doublet near 0.6 GHz, so their neighbours overlap them
 * at the bridge. t2 turns on about 18 ps sooner and c14 off about 24 ps later, both on free sides.
 * the wider input nmos of t1 and t2 adds 0.4 and 0.3 um to the 14.7 um of stage input on p1 and p2
@@ -47,7 +47,7 @@ xbuf_p16 p16 vdd ep16 tck16 vdd vss tap_buffer
 * tap buffers, n rail
 xbuf_n0 n0 vdd en0 kn0 vdd vss tap_buffer
 xbuf_n1 n1 vdd en1 kn1 vdd vss tap_buffer
-xbuf_n2 n2 vss c2 kn2 vdd vss tap_buffer w_nor_n=0.48u
+xbuf_n2 n2 vss c2 kn2 vdd vss tap_buffer w_nor_n=0.50u
 xbuf_n3 n3 vdd en3 kn3 vdd vss tap_buffer
 xbuf_n4 n4 vss c4 kn4 vdd vss tap_buffer
 xbuf_n5 n5 vdd en5 kn5 vdd vss tap_buffer
@@ -77,19 +77,26 @@ xgate_14 fire_late kn14 en gate_b14 vdd vss tap_gate
 * ec copy loads
 * every ec copy carries 20 um of combiner gate, the two 10u devices of a 60 ps term (t1, c2, t14,
 * c15), and 4 fF of wire, about 20 um of metal2 at 0.2 fF/um. the 120 ps terms have two 6u
-* devices, so each of their taps gets 8 um of dummy gate. t14 and c15 carry more, below.
+* devices, so each of their taps gets 8 um of dummy gate. the middle terms' loads differ, below,
+* and t14 and c15 carry more, further below.
 xdummy_t2 vss t2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_t4 vss t4 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
-xdummy_t6 vss t6 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_t8 vss t8 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
-xdummy_t10 vss t10 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_t12 vss t12 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_c4 vss c4 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
-xdummy_c6 vss c6 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
-xdummy_c8 vss c8 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
-xdummy_c10 vss c10 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_c12 vss c12 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
 xdummy_c14 vss c14 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tops up two 6u combiner gates to 20 um
+
+* middle terms
+* a 120 ps term's dip leaves the predriver 12 to 34 ps narrower than its width at half the supply,
+* and mismatch moves a dip by up to about 22 ps, so the third to sixth terms, with dips of 122 to 131 ps,
+* lost lobes under mismatch. each is widened towards the 141 to 147 ps of the second and seventh
+* terms' dips, on the sides that face the roomy middle slots: the third and fifth at their ends,
+* the fourth at both, the sixth at its start, so the first and last slots keep their width
+xdummy_c6 vss c6 vss vss sg13_lv_nmos w=30u l=0.13u ng=6 $ c6 falls about 12 ps later at tt
+xdummy_c8 vss c8 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ c8 falls about 7 ps later at tt, less for the slot after the fourth lobe
+xdummy_c10 vss c10 vss vss sg13_lv_nmos w=30u l=0.13u ng=6 $ c10 falls about 12 ps later at tt
+* t6 and t10 carry only their 12 um of combiner gate, so each rises about 4.5 ps sooner at tt
 
 * the last term's deep dip reaches the predriver outputs about 20 ps sooner than a 120 ps term's
 * dip, which closed the seventh lobe's slot under mismatch. extra gate on t14 starts that term later,
