@@ -123,12 +123,10 @@ centre is their mean.
 .. include:: datasheet_figures.rst
 
 The chip bench also runs at tt in 24 mismatch samples (fixed seeds 1 to 24)
-outside CI, through ``make pulse-mismatch``. On commit dcee44d the pulse
-loses a lobe in some samples: every pulse of sample 17 counts six lobes,
-because its predriver passes the fourth term's 106 to 108 ps dip as a pulse
-of only 25 to 80 ps. The other 23 samples keep eight lobes, but in 14 of them
-some term leaves its predriver narrower than 90 ps (extracted edge combiner,
-other blocks schematic).
+outside CI, through ``make pulse-mismatch``. On commit fe90101 every pulse
+of both polarities and both ranges keeps eight lobes in every sample, every
+term leaves its predriver at least 94.6 ps wide, and the -10 dB centres lie
+between 3.68 and 4.29 GHz (extracted edge combiner, other blocks schematic).
 
 Main curves
 -----------

@@ -183,7 +183,7 @@ Review of the first circuit
      - high
      - The P and N paths differ node for node, and the net area is 33 to 78 % against 5 %.
      - The combiner is drawn with mirror-symmetric P and N halves (``doc/layout.rst``). Both predriver positions are the same pass gate and inverter, so every node sees one delay and 37.5 fF of predriver. The pull-ups still differ on nb1. Every node carries 81 to 94 fF on the extracted layout, against 40 fF.
-     - ``net_area`` (pending), ``edge_combiner_caps`` on the extracted layout, ``function_mismatch`` (``make pulse-mismatch``: eight lobes in every pulse of eight mismatch samples at tt).
+     - ``net_area`` (pending), ``edge_combiner_caps`` on the extracted layout, ``function_mismatch`` (``make pulse-mismatch``: eight lobes in every pulse of 24 mismatch samples at tt).
    * - R18
      - medium
      - The line never reaches twice the period, so the harmonic restart cannot be run on transistors.
@@ -203,7 +203,7 @@ Review of the first circuit
      - high
      - Both 60 ps end lobes are lost in the chip at tt, because the combiner nodes carry 60 to 65 fF and the predriver shrinks their narrow dips.
      - The term windows are widened by a falling EC copy 36 ps slower than a rising one at tt, which makes up for the line's rail skew, and the end terms' copies are retimed so that each end dip widens on its free side. The dip-width budget is not met (120 ps passed at full swing with a balanced chain).
-     - ``chip.lobes`` at tt. ``benches/predriver_dip.sp`` (run by ``signoff sim``, outside CI) finds the narrowest dip passed at full swing, 110 ps on both positions at tt, 200 ps at ss_hot, none at ss_cold and 65 ps at ff_cold, against end-term dips of 105 to 128 ps under half the supply in eight mismatch samples at tt (``make pulse-mismatch``, commit 1339e40, extracted edge combiner), so the 0.7 budget is not met. Twenty sizings in three arrangements and five arrangements with the select behind the first gates did not close it, and ``sizing/pulse_chain.sp`` shows that eight equal static inverters pass nothing under 90 ps at ss_hot even at fanout 1, so a static predriver that carries the lobe as a pulse cannot meet the budget there (design notes, pending ``predriver_dip_budget``).
+     - ``chip.lobes`` at tt. ``benches/predriver_dip.sp`` (run by ``signoff sim``, outside CI) finds the narrowest dip passed at full swing, 110 ps on both positions at tt, 200 ps at ss_hot, none at ss_cold and 65 ps at ff_cold, against end-term dips of 97 to 133 ps under half the supply in 24 mismatch samples at tt (``make pulse-mismatch``, commit fe90101, extracted edge combiner), so the 0.7 budget is not met. The 120 ps terms now carry margin too: ``term_pass_margin`` holds every term's passed width to at least 90 ps in those samples (94.6 ps or more). Twenty sizings in three arrangements and five arrangements with the select behind the first gates did not close it, and ``sizing/pulse_chain.sp`` shows that eight equal static inverters pass nothing under 90 ps at ss_hot even at fanout 1, so a static predriver that carries the lobe as a pulse cannot meet the budget there (design notes, pending ``predriver_dip_budget``).
    * - R22
      - medium
      - A window with no pulse gave lobes, a centre and a net area from numerical noise.

@@ -73,8 +73,8 @@ its reason. The datasheet gives every row at every corner from the same run.
 | 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.42 | no pulse | no pulse | 1.79 | chip |
 | range ratio, lowest and highest | 0.40 to 0.60 | 0.500 and 0.502 | no pulse | no pulse | 0.574 and 0.575 | chip |
 | net area | at most 5 % | 20.4 | no pulse | no pulse | 25.5 | chip |
-| lobes under mismatch, every pulse of 24 samples (own row function_mismatch, outside CI) | exactly 8 | 6 in sample 17, which loses a lobe; 8 in the other 23 | | | | `make pulse-mismatch` on commit dcee44d |
-| narrowest pulse a predriver makes of a term, 24 mismatch samples (own row term_pass_margin, outside CI) | at least 90 ps | 25 to 100 ps, under 90 in 15 samples | | | | `make pulse-mismatch` on commit dcee44d |
+| lobes under mismatch, every pulse of 24 samples (own row function_mismatch, outside CI) | exactly 8 | 8 in every sample | | | | `make pulse-mismatch` on commit fe90101 |
+| narrowest pulse a predriver makes of a term, 24 mismatch samples (own row term_pass_margin, outside CI) | at least 90 ps | 94.6 to 120.1 | | | | `make pulse-mismatch` on commit fe90101 |
 | smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 339 ps | 150 and 377 ps | 148 and 369 ps | 256 and 310 ps | chip |
 | power at 104.2 MHz, high range | at most 9 mW | 8.65 (8.645 of transistors and 0.008 mW of the routed controller from the flow) | | | | chip, flow |
 | disabled current | at most 20 uA | 0.069 | | | | idle |
@@ -103,14 +103,14 @@ the centre is their mean. At tt and ff_cold the centres are met with 1.2 to
 2.3 dB to spare, because the next lobe of each pulse's density, near
 2.7 GHz, lies 11.2 to 12.3 dB under its peak (chip bench of the same run). The
 mismatch rows come from `make pulse-mismatch` in 24 samples on commit
-dcee44d. The pulse still loses a lobe in some samples: in sample 17 the
-fourth term's dip (ck6 ck8') is 106 to 108 ps wide at half the supply, its
-predriver passes it as a pulse of only 25 to 80 ps, and every pulse of that
-sample counts six lobes. The other 23 samples keep eight lobes, but in 14 of
-them some term leaves its predriver narrower than 90 ps, down to 60 ps, so
-the 120 ps terms sit at the predriver's full-swing limit under mismatch. The CI run took 100.3
-CPU minutes (5986 s user and 32 s system, 28.0 minutes on 8 cores with four
-simulations at once) against a budget of 200.
+fe90101. Every pulse keeps eight lobes in every sample, and every term
+leaves its predriver at least 94.6 ps wide, with dips of 97 to 155 ps on the
+combiner nodes and at least 81 ps between a predriver's pulses. Under
+mismatch the net area reaches 4 to 95 % and the centres lie between 3.68 and
+4.29 GHz. In samples 7, 17 and 24 the chip bench counts no lock before the
+pulses (the tap_spacing row). The CI run took 100.3 CPU minutes (5986 s user
+and 32 s system, 28.0 minutes on 8 cores with four simulations at once)
+against a budget of 200.
 
 At ss_hot and ss_cold every trigger fires and every gate closes again,
 but the predrivers pass none of the combiner's dips, so no pulse leaves the
