@@ -3,7 +3,7 @@ CONFIG := signoff/weaveedge.toml
 # four parallel runs: with eight at once a taps run took 248 s of cpu against 175 s with three at once
 JOBS ?= 4
 
-.PHONY: test unit rtl layout signoff pulse pulse-mismatch sizing harmonic crossings controller-power datasheet clean
+.PHONY: test unit rtl layout signoff pulse pulse-mismatch lock-hold sizing harmonic crossings controller-power datasheet clean
 
 test: unit rtl signoff
 
@@ -34,6 +34,10 @@ pulse: rtl layout
 # the chip bench at typical in 24 mismatch samples, too long for CI
 pulse-mismatch: rtl layout
 	signoff run -j $(JOBS) sweeps/pulse_mismatch.toml
+
+# the lock output over 200 cycles at the four corners, too long for CI
+lock-hold: rtl layout
+	signoff run -j $(JOBS) sweeps/lock_hold.toml
 
 sizing:
 	sizing/run_tables.sh

@@ -81,3 +81,47 @@ def analyse(tap_edges, lock_time, lock_value, release, period, threshold, stop=N
 
     delay_periods = float(np.mean(delays[aligned:]) / period)
     return LockResult(cycles, delay_periods, overshoot, false_lock, aligned, lock_rise)
+
+
+@dataclass
+class HoldResult:
+    rise_cycles: float
+    drops: int
+    restarts: int
+
+    @property
+    def held(self):
+        return self.rise_cycles != NO_LOCK_CYCLES and self.drops == 0 and self.restarts == 0
+
+
+def hold(time, lock_value, preset_value, threshold, release, period):
+    """Whether the lock pin stays high from its first rise to the end of the run.
+
+    rise_cycles is the first rise after release in periods, NO_LOCK_CYCLES if
+    the pin never rises. drops counts the pin's falls after that rise, and
+    restarts the rises of preset after its first fall, each a restart of the
+    loop by the controller, wherever in the run.
+    """
+    time = np.asarray(time, dtype=float)
+    lock_value = np.asarray(lock_value, dtype=float)
+    preset_value = np.asarray(preset_value, dtype=float)
+    if time.size < 2 or lock_value.shape != time.shape or preset_value.shape != time.shape:
+        raise MeasurementError("the lock and preset waveforms must have one sample a time point")
+    if not (np.all(np.isfinite(lock_value)) and np.all(np.isfinite(preset_value))):
+        raise MeasurementError("a lock or preset sample is not finite")
+    if time[-1] <= release:
+        raise MeasurementError("the run ends before release")
+    rises = crossings(time, lock_value, threshold, rising=True)
+    rises = rises[rises >= release]
+    if rises.size == 0:
+        rise_cycles, drops = NO_LOCK_CYCLES, 0
+    else:
+        rise_cycles = (rises[0] - release) / period
+        falls = crossings(time, lock_value, threshold, rising=False)
+        drops = int(np.count_nonzero(falls > rises[0]))
+    preset_falls = crossings(time, preset_value, threshold, rising=False)
+    preset_rises = crossings(time, preset_value, threshold, rising=True)
+    restarts = 0
+    if preset_falls.size:
+        restarts = int(np.count_nonzero(preset_rises > preset_falls[0]))
+    return HoldResult(rise_cycles, drops, restarts)

@@ -176,3 +176,47 @@ def test_launched_taps_follow_the_line():
         edges.launched_taps(time, taps[:16], 0.6, 0.5e-9)
     with pytest.raises(MeasurementError, match="ck0"):
         edges.launched_taps(time, taps, 0.6, 2.4e-9)
+
+
+def step_wave(time, moves, start=0.0):
+    """A 0/1.2 V level that starts at start (in V) and toggles at each time in moves."""
+    value = np.full_like(time, start)
+    level = start
+    for at in moves:
+        level = 1.2 - level
+        value[time >= at] = level
+    return value
+
+
+def test_lock_hold_known_answers():
+    time = np.arange(0.0, 200 * PERIOD, 5e-12)
+    release = 1e-9
+    preset = step_wave(time, [release + 10 * PERIOD], start=1.2)
+    held = lock.hold(time, step_wave(time, [release + 42 * PERIOD]), preset, 0.6, release, PERIOD)
+    assert held.rise_cycles == pytest.approx(42, abs=0.01)
+    assert (held.drops, held.restarts, held.held) == (0, 0, True)
+    # risen at 42, fallen at 46: one drop, not held
+    dropped = lock.hold(time, step_wave(time, [release + 42 * PERIOD, release + 46 * PERIOD]), preset, 0.6,
+                        release, PERIOD)
+    assert dropped.rise_cycles == pytest.approx(42, abs=0.01)
+    assert (dropped.drops, dropped.held) == (1, False)
+    # a restart from preset at cycle 106, after the lock pin fell
+    restarted = lock.hold(time, step_wave(time, [release + 42 * PERIOD, release + 46 * PERIOD]),
+                          step_wave(time, [release + 10 * PERIOD, release + 106 * PERIOD], start=1.2),
+                          0.6, release, PERIOD)
+    assert (restarted.restarts, restarted.held) == (1, False)
+    never = lock.hold(time, np.zeros_like(time), preset, 0.6, release, PERIOD)
+    assert never.rise_cycles == lock.NO_LOCK_CYCLES and not never.held
+
+
+def test_lock_hold_refuses_garbled_input():
+    time = np.arange(0.0, 20 * PERIOD, 5e-12)
+    good = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        lock.hold(time, good[:-1], good, 0.6, 1e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        lock.hold(time, np.where(time > 5e-9, np.nan, good), good, 0.6, 1e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        lock.hold(time[:1], good[:1], good[:1], 0.6, 1e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        lock.hold(time, good, good, 0.6, 1.0, PERIOD)

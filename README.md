@@ -143,6 +143,7 @@ make layout            # draws the edge combiner into build/layout/edge_combiner
 make test              # what CI runs: unit tests, the controller build, then signoff run of both configurations
 make crossings         # the shortest bench of each block at the crossing corners, outside CI
 make pulse-mismatch    # the chip bench at tt in 24 mismatch samples, outside CI (sweeps/pulse_mismatch.toml)
+make lock-hold         # the lock output over 200 cycles at the four corners, outside CI (sweeps/lock_hold.toml)
 make controller-power  # the controller through the OpenROAD flow, recording its power in flow/controller/power_mw.txt
 make datasheet         # the datasheet's figure table and plots from the signoff run under build/signoff
 ```
