@@ -18,16 +18,21 @@ xbuf_in_n lin_n vdd ein_n kin_n vdd vss tap_buffer
 
 * end-term copies
 * the 60 ps end terms must leave dips wider than the predrivers' narrowest full-swing dip under
-* mismatch, without closing the slots beside them, so each is widened on its free side. a wider
-* input nmos turns t1 on about 24 ps sooner and a weaker output nmos turns c15 off about 13 ps later.
+* mismatch, without closing the slots beside them, so each is widened on its free side. a 1.15 um
+* input nmos turns t1 on about 25 ps sooner and a weaker output nmos turns c15 off about 13 ps later.
 * a stronger nor pull-down turns c2 off about 15 ps sooner, which widens the second slot as much
 * the wide end lobes would leave the pulse a doublet near 0.6 GHz, so their neighbours overlap them
 * at the bridge. t2 turns on about 18 ps sooner and c14 off about 24 ps later, both on free sides.
-* the wider input nmos of t1 and t2 adds 0.4 and 0.3 um to the 14.7 um of stage input on p1 and p2
+* the wider input nmos of t1 and t2 adds 0.55 and 0.3 um to the 14.7 um of stage input on p1 and p2
+* the same input inverter drives a buffer's clock copy, which a wider nmos would move as much sooner,
+* so the lock detector's ck1 comes from a buffer of its own on p1 with the standard input, and keeps
+* the late edge of the lock window where the line's other clock copies put it. its ec copy is unused
+* and loaded as the others, and its input adds 1.9 um on p1
 
 * tap buffers, p rail
 xbuf_p0 p0 vdd ep0 tck0 vdd vss tap_buffer
-xbuf_p1 p1 gate_b1 t1 tck1 vdd vss tap_buffer w_input_n=1.0u
+xbuf_p1 p1 gate_b1 t1 kp1 vdd vss tap_buffer w_input_n=1.15u
+xbuf_p1_lock p1 vdd ep1 tck1 vdd vss tap_buffer
 xbuf_p2 p2 gate_b2 t2 tck2 vdd vss tap_buffer w_input_n=0.9u
 xbuf_p3 p3 vdd ep3 kp3 vdd vss tap_buffer
 xbuf_p4 p4 gate_b4 t4 tck4 vdd vss tap_buffer
@@ -109,6 +114,8 @@ xdummy_ein_p_1 vss ein_p vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps 
 xdummy_ein_p_2 vss ein_p vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate
 xdummy_ein_n_1 vss ein_n vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate
 xdummy_ein_n_2 vss ein_n vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate
+xdummy_ep1_1 vss ep1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate
+xdummy_ep1_2 vss ep1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate
 xdummy_ep0_1 vss ep0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate
 xdummy_ep0_2 vss ep0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate
 xdummy_ep3_1 vss ep3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as one 60 ps combiner gate
