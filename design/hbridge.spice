@@ -44,7 +44,9 @@ cwon outn vss 15f
 * neutralization
 * the data devices' gate-drain capacitance kicks each output against the coming lobe. ahead of the
 * first low-range lobe the kick reached 0.2 of the lobes, so each predriver also couples 25 fF into
-* the opposite output, which cuts the kick by a quarter at some cost in net area
-cnp dp outn 25f
-cnn dn outp 25f
+* the opposite output, which cuts the kick by a quarter at some cost in net area. the kit's mim
+* capacitor gives 1.5 fF/um2 and 0.04 fF/um of edge, so a 4.03 um square is 25 fF; its bottom plate
+* sits on the output, whose pad already carries 150 fF
+xcnp dp outn cap_cmim w=4.03u l=4.03u $ 25.0 fF at typical, 22.6 and 27.4 fF at the bcs and wcs corners
+xcnn dn outp cap_cmim w=4.03u l=4.03u $ as xcnp
 .ends
