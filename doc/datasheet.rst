@@ -123,10 +123,16 @@ centre is their mean.
 .. include:: datasheet_figures.rst
 
 The chip bench also runs at tt in 24 mismatch samples (fixed seeds 1 to 24)
-outside CI, through ``make pulse-mismatch``. On commit fe90101 every pulse
+outside CI, through ``make pulse-mismatch``. On commit 1288261 every pulse
 of both polarities and both ranges keeps eight lobes in every sample, every
-term leaves its predriver at least 94.6 ps wide, and the -10 dB centres lie
-between 3.68 and 4.29 GHz (extracted edge combiner, other blocks schematic).
+term leaves its predriver at least 91.3 ps wide, and the -10 dB centres lie
+between 3.70 and 4.28 GHz (extracted edge combiner, other blocks schematic).
+
+The lock output is held over a 200-cycle run at the four corners outside CI,
+through ``make lock-hold`` (the macro's loop as schematics, no trigger). On
+commit e1694cb it rises 44.1, 31.5, 31.5 and 42.0 cycles after reset release
+at tt, ss_hot, ss_cold and ff_cold and stays high to the end, with no restart
+from preset.
 
 Main curves
 -----------

@@ -27,7 +27,7 @@ First review of the plan
        (``tap_buffer``), and unused copies carry dummy loads (``dll``).
        The t1 and t2 copies take a wider input nmos, which puts 0.4 and 0.3 um
        more gate on p1 and p2 than on the other taps.
-     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``). The taps bench keeps the nominal intervals at 58.4 to 61.3 ps at tt (CI run of commit 1339e40).
+     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``). The taps bench keeps the nominal intervals at 59.4 to 62.0 ps at tt (CI run of commit 1288261).
    * - R2
      - high
      - An H-bridge sized for 1.0 V peak-to-peak at tt gives 0.73 to 0.90 V at
@@ -203,7 +203,7 @@ Review of the first circuit
      - high
      - Both 60 ps end lobes are lost in the chip at tt, because the combiner nodes carry 60 to 65 fF and the predriver shrinks their narrow dips.
      - The term windows are widened by a falling EC copy 36 ps slower than a rising one at tt, which makes up for the line's rail skew, and the end terms' copies are retimed so that each end dip widens on its free side. The dip-width budget is not met (120 ps passed at full swing with a balanced chain).
-     - ``chip.lobes`` at tt. ``benches/predriver_dip.sp`` (run by ``signoff sim``, outside CI) finds the narrowest dip passed at full swing, 110 ps on both positions at tt, 200 ps at ss_hot, none at ss_cold and 65 ps at ff_cold, against end-term dips of 97 to 133 ps under half the supply in 24 mismatch samples at tt (``make pulse-mismatch``, commit fe90101, extracted edge combiner), so the 0.7 budget is not met. The 120 ps terms now carry margin too: ``term_pass_margin`` holds every term's passed width to at least 90 ps in those samples (94.6 ps or more). Twenty sizings in three arrangements and five arrangements with the select behind the first gates did not close it, and ``sizing/pulse_chain.sp`` shows that eight equal static inverters pass nothing under 90 ps at ss_hot even at fanout 1, so a static predriver that carries the lobe as a pulse cannot meet the budget there (design notes, pending ``predriver_dip_budget``).
+     - ``chip.lobes`` at tt. ``benches/predriver_dip.sp`` (run by ``signoff sim``, outside CI) finds the narrowest dip passed at full swing, 110 ps on both positions at tt, 200 ps at ss_hot, none at ss_cold and 65 ps at ff_cold, against end-term dips of 94 to 129 ps under half the supply in 24 mismatch samples at tt (``make pulse-mismatch``, commit 1288261, extracted edge combiner), so the 0.7 budget is not met. The 120 ps terms now carry margin too: ``term_pass_margin`` holds every term's passed width to at least 90 ps in those samples (91.3 ps or more). Twenty sizings in three arrangements and five arrangements with the select behind the first gates did not close it, and ``sizing/pulse_chain.sp`` shows that eight equal static inverters pass nothing under 90 ps at ss_hot even at fanout 1, so a static predriver that carries the lobe as a pulse cannot meet the budget there (design notes, pending ``predriver_dip_budget``).
    * - R22
      - medium
      - A window with no pulse gave lobes, a centre and a net area from numerical noise.

@@ -53,7 +53,7 @@ d_cosim (Icarus) inside `design/controller.spice`.
 ## Results
 
 Every figure below was printed by `signoff run` in a clean clone of commit
-1339e40, the run that `make test` makes in CI (stock ngspice, empty HOME).
+1288261, the run that `make test` makes in CI (stock ngspice, empty HOME).
 Every bench that holds the edge combiner simulates its drawn layout's
 extracted netlist (capacitance only), and every other block is a schematic
 with estimated wire loads. The model figures come from the model bench, the
@@ -65,52 +65,53 @@ its reason. The datasheet gives every row at every corner from the same run.
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
 | lobes, worst of four pulses (function_typical, function_corners) | exactly 8 | 8 | 0 (no pulse) | 0 (no pulse) | 8 | chip |
-| lock time from reset release (lock_cycles) | at most 150 cycles | 44.1 | 999 (never within 12 ps) | 999 (never within 12 ps) | 44.0 | chip |
-| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 1.0031 | 1.023 | 1.055 | 0.993 | chip |
-| overshoot of the phase error (loop_stability) | at most 12 ps | 7.4 | 25.7 | 0 | 66.8 | chip |
-| -10 dB bandwidth, worst pulse | at least 1.0 GHz | 1.56 | no pulse | no pulse | 1.59 | chip |
-| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 4.17 and 4.19 | no pulse | no pulse | 4.21 and 4.22 | chip |
-| 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.42 | no pulse | no pulse | 1.79 | chip |
-| range ratio, lowest and highest | 0.40 to 0.60 | 0.500 and 0.502 | no pulse | no pulse | 0.574 and 0.575 | chip |
-| net area | at most 5 % | 20.4 | no pulse | no pulse | 25.5 | chip |
-| lobes under mismatch, every pulse of 24 samples (own row function_mismatch, outside CI) | exactly 8 | 8 in every sample | | | | `make pulse-mismatch` on commit fe90101 |
-| narrowest pulse a predriver makes of a term, 24 mismatch samples (own row term_pass_margin, outside CI) | at least 90 ps | 94.6 to 120.1 | | | | `make pulse-mismatch` on commit fe90101 |
-| smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 339 ps | 150 and 377 ps | 148 and 369 ps | 256 and 310 ps | chip |
-| power at 104.2 MHz, high range | at most 9 mW | 8.65 (8.645 of transistors and 0.008 mW of the routed controller from the flow) | | | | chip, flow |
-| disabled current | at most 20 uA | 0.069 | | | | idle |
-| tap intervals, nominal | 48 to 72 ps | 58.4 to 61.3 | 59.9 to 61.1 | not locked by cycle 28 | not locked by cycle 28 | taps |
-| tap intervals, six mismatch samples | 48 to 72 ps | 56.3 to 64.9 in the 4 samples locked by cycle 28 | 56.4 to 65.2 in the 4 samples locked by cycle 28 | none locked | none locked | taps |
-| vctrl at lock (plan 0.35 to 0.80 V) | | 0.513 V | 0.790 V | | | taps |
-| open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.66 ps/mV | 1.10 ps/mV | | | taps |
-| ripple shift of ck15 | at most 15 ps | 97.4 | 86.7 | no figure (line not tracking) | 46.4 | ripple |
+| lock time from reset release (lock_cycles) | at most 150 cycles | 44.1 | 999 (never within 12 ps) | 999 (never within 12 ps) | 42.0 | chip |
+| line delay once settled (lock_fundamental) | 0.95 to 1.05 periods | 1.0030 | 1.024 | 1.057 | 0.994 | chip |
+| overshoot of the phase error (loop_stability) | at most 12 ps | 7.5 | 26.6 | 0 | 66.8 | chip |
+| -10 dB bandwidth, worst pulse | at least 1.0 GHz | 1.58 | no pulse | no pulse | 1.61 | chip |
+| -10 dB centre, lowest and highest | 3.6 to 4.6 GHz | 4.17 and 4.20 | no pulse | no pulse | 4.22 and 4.23 | chip |
+| 120 ps lobes, high range, lower polarity | at least 0.9 V | 1.42 | no pulse | no pulse | 1.80 | chip |
+| range ratio, lowest and highest | 0.40 to 0.60 | 0.484 and 0.491 | no pulse | no pulse | 0.578 and 0.578 | chip |
+| net area | at most 5 % | 15.8 | no pulse | no pulse | 25.9 | chip |
+| lobes under mismatch, every pulse of 24 samples (own row function_mismatch, outside CI) | exactly 8 | 8 in every sample | | | | `make pulse-mismatch` on commit 1288261 |
+| narrowest pulse a predriver makes of a term, 24 mismatch samples (own row term_pass_margin, outside CI) | at least 90 ps | 91.3 to 115.3 | | | | `make pulse-mismatch` on commit 1288261 |
+| lock output from its first rise to cycle 200, no restart from preset (own row lock_output_held, outside CI) | held | held, risen at 44.1 cycles | held, 31.5 | held, 31.5 | held, 42.0 | `make lock-hold` on commit e1694cb |
+| smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 340 ps | 152 and 376 ps | 150 and 368 ps | 255 and 311 ps | chip |
+| power at 104.2 MHz, high range | at most 9 mW | 8.80 (8.793 of transistors and 0.008 mW of the routed controller from the flow) | | | | chip, flow |
+| disabled current | at most 20 uA | 0.072 | | | | idle |
+| tap intervals, nominal | 48 to 72 ps | 59.4 to 62.0 | 58.5 to 63.5 | not locked by cycle 28 | not locked by cycle 28 | taps |
+| tap intervals, six mismatch samples | 48 to 72 ps | 54.5 to 64.6 in the 3 samples locked by cycle 28 | 56.6 to 65.9 in the 4 samples locked by cycle 28 | none locked | none locked | taps |
+| vctrl at lock (plan 0.35 to 0.80 V) | | 0.516 V | 0.793 V | | | taps |
+| open-loop vdd sensitivity of ck15, 250 ps after a step (plan at most 0.3 ps/mV) | | 0.66 ps/mV | 1.11 ps/mV | | | taps |
+| ripple shift of ck15 | at most 15 ps | 97.0 | 86.4 | no figure (line not tracking) | 46.8 | ripple |
 | loaded stage at full control (plan at most 50 ps at ss) | | | 53.3 ps | 55.3 ps | | `make sizing` (schematic) |
 | loaded stage at least control (plan at least 72 ps at ff_cold, at most 102 ps at ss_cold) | | | | 75.1 ps | 67.9 ps | `make sizing` (schematic) |
 | buffer phase margin | at least 60 degrees | 80.4 | 84.8 | 83.8 | 78.9 | cp_loop |
-| output after a cancelled trigger | at most 0.05 V | 83 nV | 43 nV | 42 nV | 120 nV | fire_disable |
-| pulse after re-enable | at least 0.9 V | 1.45 | 0.0005 | 0.0002 | 1.81 | fire_disable |
+| output after a cancelled trigger | at most 0.05 V | 83 nV | 41 nV | 40 nV | 125 nV | fire_disable |
+| pulse after re-enable | at least 0.9 V | 1.45 | 0.0004 | 0.0002 | 1.81 | fire_disable |
 | controller: arm after release, lock after window, restart after harmonic misses | 4, 8 and 2 cycles | 4, 8 and 2 | | | | ctl_cosim |
-| model -10 dB centre against the top level's pulse (model_agreement) | at most 5 % | 0.35 (4.149 against 4.164 GHz) | no pulse | no pulse | 2.61 (4.158 against 4.270 GHz) | model |
+| model -10 dB centre against the top level's pulse (model_agreement) | at most 5 % | 0.45 (4.158 against 4.177 GHz) | no pulse | no pulse | 2.48 (4.171 against 4.278 GHz) | model |
 | lobes of the top level's pulse that the model is held to | exactly 8 | 8 | | | | model |
-| energy in 3.1 to 5 GHz (stretch) | at least 60 % | 89.4 | no pulse | no pulse | 87.0 | model |
-| margin to the FCC indoor mask at 104.2 MHz, high and low range (printed) | | -21.0 and -15.1 dB at 1.61 GHz | | | -24.2 and -19.0 dB at 1.57 and 1.56 GHz | model |
+| energy in 3.1 to 5 GHz (stretch) | at least 60 % | 90.0 | no pulse | no pulse | 87.6 | model |
+| margin to the FCC indoor mask at 104.2 MHz, high and low range (printed) | | -20.3 and -14.5 dB at 1.61 GHz | | | -23.9 and -18.6 dB at 1.58 and 1.57 GHz | model |
 | controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | | | | logic (RTL) |
 | routed controller: slack at the slow and fast corners, route violations | at least 0, at least 0, 0 | 0.170 ns, 0.087 ns, 0 | | | | flow |
 | time pb2 stays under half the supply in the 60 ps end term (end_term_hold) | at least 70 ps | 97.2 | 105.6 | 101.1 | 84.9 | edge_combiner_term, extracted layout |
 
 The -10 dB band runs from the lowest to the highest frequency at which the
 pulse's energy density lies within 10 dB of its peak (47 CFR 15.503), and
-the centre is their mean. At tt and ff_cold the centres are met with 1.2 to
+the centre is their mean. At tt and ff_cold the centres are met with 0.9 to
 2.3 dB to spare, because the next lobe of each pulse's density, near
-2.7 GHz, lies 11.2 to 12.3 dB under its peak (chip bench of the same run). The
+2.7 GHz, lies 10.9 to 12.3 dB under its peak (chip bench of the same run). The
 mismatch rows come from `make pulse-mismatch` in 24 samples on commit
-fe90101. Every pulse keeps eight lobes in every sample, and every term
-leaves its predriver at least 94.6 ps wide, with dips of 97 to 155 ps on the
-combiner nodes and at least 81 ps between a predriver's pulses. Under
-mismatch the net area reaches 4 to 95 % and the centres lie between 3.68 and
-4.29 GHz. In samples 7, 17 and 24 the chip bench counts no lock before the
-pulses (the tap_spacing row). The CI run took 100.3 CPU minutes (5986 s user
-and 32 s system, 28.0 minutes on 8 cores with four simulations at once)
-against a budget of 200.
+1288261. Every pulse keeps eight lobes in every sample, and every term
+leaves its predriver at least 91.3 ps wide, with dips of 94 to 162 ps on the
+combiner nodes and at least 68 ps between a predriver's pulses. Under
+mismatch the net area reaches 13 to 118 % and the centres lie between 3.70
+and 4.28 GHz. In samples 7, 14 and 15 the chip bench counts no lock before
+the pulses (the tap_spacing row). The CI run took 97.9 CPU minutes (5841 s user
+and 29 s system, 35.9 minutes on 8 cores with four simulations at once,
+beside other runs) against a budget of 200.
 
 At ss_hot and ss_cold every trigger fires and every gate closes again,
 but the predrivers pass none of the combiner's dips, so no pulse leaves the
