@@ -19,7 +19,7 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     wave = read_wrdata(run / "lock_hold.txt")
-    result = lock.hold(wave.time, wave["v(lock)"], wave["v(preset)"], vdd / 2, RELEASE, PERIOD)
+    result = lock.hold(wave.time, wave["v(lock)"], wave["v(xdut.preset)"], vdd / 2, RELEASE, PERIOD)
     cycles = (wave.time[-1] - RELEASE) / PERIOD
     print(f"run_cycles = {cycles:.6g}")
     print(f"lock_rise_cycles = {result.rise_cycles:.6g}")
@@ -31,10 +31,10 @@ def main():
 
     # the lock detector's window over the last ten cycles: ck16 and ck1 after ckin
     start = wave.time[-1] - 10 * PERIOD
-    ckin = edges.crossings(wave.time, wave["v(ckin)"], vdd / 2)
+    ckin = edges.crossings(wave.time, wave["v(xdut.ckin)"], vdd / 2)
     ckin = ckin[ckin >= start]
     late = []
-    for name in ("v(tck16)", "v(tck1)"):
+    for name in ("v(xdut.tck16)", "v(xdut.tck1)"):
         rising = edges.crossings(wave.time, wave[name], vdd / 2)
         after = [rising[rising > t][0] - t for t in ckin[:-1] if np.any(rising > t)]
         late.append(np.array(after) * 1e12)
