@@ -129,10 +129,10 @@ term leaves its predriver at least 91.3 ps wide, and the -10 dB centres lie
 between 3.70 and 4.28 GHz (extracted edge combiner, other blocks schematic).
 
 The lock output is held over a 200-cycle run at the four corners outside CI,
-through ``make lock-hold`` (the macro's loop as schematics, no trigger). On
-commit e1694cb it rises 44.1, 31.5, 31.5 and 42.0 cycles after reset release
-at tt, ss_hot, ss_cold and ff_cold and stays high to the end, with no restart
-from preset.
+through ``make lock-hold`` (whole macro with no trigger, extracted edge
+combiner, other blocks schematic). On commit 176a3ba it rises 44.1, 31.4, 31.4
+and 42.0 cycles after reset release at tt, ss_hot, ss_cold and ff_cold and
+stays high to the end, with no restart from preset.
 
 Main curves
 -----------

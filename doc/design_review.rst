@@ -25,9 +25,10 @@ First review of the plan
        lobes.
      - Every tap buffer drives a gated EC copy and an ungated clock copy
        (``tap_buffer``), and unused copies carry dummy loads (``dll``).
-       The t1 and t2 copies take a wider input nmos, which puts 0.4 and 0.3 um
-       more gate on p1 and p2 than on the other taps.
-     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``). The taps bench keeps the nominal intervals at 59.4 to 62.0 ps at tt (CI run of commit 1288261).
+       The t1 and t2 copies take a wider input nmos, so the lock detector's
+       ck1 comes from a standard buffer of its own on p1; p1 and p2 carry
+       2.45 and 0.3 um more gate than the other taps.
+     - Chip bench at tt: lock rises about 47 cycles after enable with no trigger, so the clock copies run while every EC copy is held (``chip.lock_cycles``, ``chip.lobes``). The taps bench keeps the nominal intervals at 59.4 to 62.0 ps at tt (CI run of commit 1288261). ``lock_output_held`` (``make lock-hold``) holds the lock output over 200 cycles at every corner.
    * - R2
      - high
      - An H-bridge sized for 1.0 V peak-to-peak at tt gives 0.73 to 0.90 V at

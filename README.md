@@ -75,7 +75,7 @@ its reason. The datasheet gives every row at every corner from the same run.
 | net area | at most 5 % | 15.8 | no pulse | no pulse | 25.9 | chip |
 | lobes under mismatch, every pulse of 24 samples (own row function_mismatch, outside CI) | exactly 8 | 8 in every sample | | | | `make pulse-mismatch` on commit 1288261 |
 | narrowest pulse a predriver makes of a term, 24 mismatch samples (own row term_pass_margin, outside CI) | at least 90 ps | 91.3 to 115.3 | | | | `make pulse-mismatch` on commit 1288261 |
-| lock output from its first rise to cycle 200, no restart from preset (own row lock_output_held, outside CI) | held | held, risen at 44.1 cycles | held, 31.5 | held, 31.5 | held, 42.0 | `make lock-hold` on commit e1694cb |
+| lock output from its first rise to cycle 200, no restart from preset (own row lock_output_held, outside CI) | held | held, risen at 44.1 cycles | held, 31.4 | held, 31.4 | held, 42.0 | `make lock-hold` on commit 176a3ba |
 | smallest setup and hold of the firing and gate flops (plan at least 100 ps) | | 224 and 340 ps | 152 and 376 ps | 150 and 368 ps | 255 and 311 ps | chip |
 | power at 104.2 MHz, high range | at most 9 mW | 8.80 (8.793 of transistors and 0.008 mW of the routed controller from the flow) | | | | chip, flow |
 | disabled current | at most 20 uA | 0.072 | | | | idle |
